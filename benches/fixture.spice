@@ -1,0 +1,36 @@
+* Bench sources and loads shared by the Cinola testbenches
+
+* SUPPLY
+* 100 nF board capacitor, then 1 nH and 0.2 ohm of bond wire to each pin.
+.subckt cinola_board BVDD VDD VSS
+CB BVDD 0 100n
+LVDD BVDD NVDD 1n
+RVDD NVDD VDD 0.2
+LVSS 0 NVSS 1n
+RVSS NVSS VSS 0.2
+.ends cinola_board
+
+* PLL INPUT
+* 0.5 pF pad, 1 nH bond wire, AC-coupled 50 ohm.
+.subckt cinola_pll OUT
+CPAD OUT 0 0.5p
+LBOND OUT N1 1n
+CAC N1 N2 100p
+RIN N2 0 50
+.ends cinola_pll
+
+* PADS
+.subckt cinola_pad N
+CPAD N 0 0.5p
+.ends cinola_pad
+
+* REFERENCE CURRENT
+* 20 uA sunk into IREF from a source of 1 Mohm.
+.subckt cinola_iref IREF iref=20u
+IS 0 IREF {iref}
+RS IREF 0 1meg
+.ends cinola_iref
+
+* CODE BIT
+* A digital input pin driven through 1 kohm; bit n of the integer code.
+.func codebit(c, n) {floor(c / 2**n) - 2 * floor(c / 2**(n + 1))}

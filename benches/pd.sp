@@ -1,0 +1,26 @@
+* Cinola pd: supply current in power-down with the clock running
+.include benches/fixture.spice
+.include benches/wake_fixture.spice
+.include spice/coil.spice
+.include spice/cinola.spice
+.include build/ctrl/cinola_ctrl.spice
+.option num_threads=1
+.param code=30 acode=0 en0=0
+
+* SUPPLY, COIL, DUT
+VSUP BVDD 0 {vdd}
+XCOIL LG LR cinola_coil
+IAC LR LG dc 0 ac 1
+XTB BVDD LG LR cinola_wake code={code} acode={acode} tpd=10
+
+.control
+* POWER-DOWN CURRENT
+* Taken from a transient after the state is set, over ten clock periods.
+save i(vsup) v(xtb.xdut.en)
+tran 50p 400n 0 50p
+meas tran en_high max v(xtb.xdut.en) from = 100n to = 400n
+meas tran idd avg i(vsup) from = 200n to = 400n
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

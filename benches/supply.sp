@@ -1,0 +1,27 @@
+* Cinola supply: supply current at the highest code, oscillating, READY asserted
+.include benches/fixture.spice
+.include benches/wake_fixture.spice
+.include spice/coil.spice
+.include spice/cinola.spice
+.include build/ctrl/cinola_ctrl.spice
+.option num_threads=1
+.param code=30 acode=15 en0=0
+
+* SUPPLY, COIL, DUT
+VSUP BVDD 0 {vdd}
+XCOIL LG LR cinola_coil
+IAC LR LG dc 0 ac 1
+XTB BVDD LG LR cinola_wake code={code} acode={acode}
+
+.include benches/trim_ac.ctl
+.control
+* SUPPLY CURRENT AFTER READY
+save v(xtb.ready) i(vsup)
+tran 25p 800n 0 25p
+meas tran t_ready when v(xtb.ready) = 0.9 rise = 1
+meas tran ready_high min v(xtb.ready) from = 600n to = 800n
+meas tran idd avg i(vsup) from = 600n to = 800n
+let idd_ma = -idd * 1e3
+echo "idd_ma = $&idd_ma"
+.endc
+.end

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was broken by independent reads before design, and again by a second
+read of the plan once the first fixes were in. Each finding below has the case
+that failed, its severity, what the circuit does about it and the bench that
+shows it. Figures are from the schematic runs named in the README; a row name
+refers to signoff/cinola.toml or its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 34 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 3 mA fully switched buffer tail gives at most about 95 mV per pin into
+       R_L in parallel with the PLL's 50 ohm.
+     - blocks function
+     - 6 mA tail from the bias mirror, 243 ohm res_high_po loads. The pin fed by
+       the quiet gate swings less than the other (see doc/notes/buffer-pin-asymmetry.rst).
+     - top.pll_mv at every corner (row function)
+   * - R2
+     - With CLK running in power-down, flop clock energy alone gives 3.8 uA at
+       ff_hot.
+     - blocks powerdown_current
+     - CLK passes one and3b cell forced low by PD ahead of every flop and the
+       comparator, so nothing toggles in power-down. Enable switches are
+       stacked pairs.
+     - pd at every corner (row powerdown_current); top for the wake-up after
+   * - R3
+     - A capacitor in series with the tank loop raises g_m,min to 6.6 to 8.3 mS
+       at ff_hot.
+     - blocks startup_margin
+     - C1, C2, the fixed capacitor CF and the trim bank all sit between LG and
+       LR. C_LR (30 pF) takes M1's current from LR back to VDD.
+     - startup and top at every corner
+   * - R4
+     - Lowest code sized at the row's 1.5 misses with switch loss, g_mb and the
+       describing function.
+     - blocks startup_margin
+     - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
+       the bank's switch loss in place and M1 in an isolated p-well (body on S).
+       I_LSB = 240 uA, lowest code 0.96 mA nominal.
+     - startup.margin at every corner (row startup_margin)
+   * - R5
+     - A hold node left high by a previous scan or by power-down leakage gives
+       READY while the tank is still small.
+     - blocks wake_amplitude
+     - The detector clamps the hold node to VSS and opens the follower's drain
+       while CMPEN is low. CMPEN rises two cycles after EN, the comparator's
+       latch is cleared while CMPEN is low, and the controller counts FLAG only
+       after it was seen low once.
+     - top starts with the hold node at 1.6 V (row wake_amplitude); the planted
+       fault that removes the clamp is not built yet and is listed as pending
+   * - R6
+     - An NMOS follower driven straight from LG runs out of headroom at the
+       highest code and carries body effect.
+     - blocks detector_error
+     - LG is coupled through 7.2 pF to lvt followers with body on source,
+       biased from VTHN.
+     - det.err_pct with 16 mismatch samples, det.headroom_mv (row
+       detector_headroom)
+   * - R7
+     - A fixed threshold common mode moves the trip point above the lowest-code
+       amplitude at ff_hot.
+     - blocks wake_time
+     - VTHP drives a follower matched to the replica, so DETP and DETT share
+       one common mode.
+     - det.trip_mv with 16 samples (rows dead_tank_flag and live_tank_flag);
+       top at ff_hot
+   * - R8
+     - A +14 % bank leaves up to 1.4 % of error at ff_hot.
+     - blocks frequency_spread
+     - A 6-bit bank of split units (57 fF a step, about 3.6 pF in all).
+       The freq bench fails when the chosen code is 0 or 63.
+     - freq at every corner, with the chosen code printed
+   * - R9
+     - M1's bias charge drawn from C_LR at wake-up pulls LR down by 0.33 V and
+       a 0.9 Mohm divider refills it in 80 us.
+     - blocks wake_time
+     - A stiff leg (482 ohm Thevenin, 0.7 mA) holds LR while EN is high, and
+       C1 + C2 was cut to 10 pF by keeping the series value at 2.5 pF and
+       putting the rest of the tank capacitance in CF. This was seen in the
+       first scratch run (doc/notes/lr-dip-at-wake.rst).
+     - top.lr_dev_mv (row lr_recovery), top.s_low_v
+   * - R10
+     - An NMOS switch at LR's 1.2 V never turns on at ss_cold.
+     - blocks frequency_spread
+     - Each unit is a MIM, the switch and a MIM, with both switch terminals
+       biased to the complement of the bit through 250 kohm.
+     - freq at ss_cold and ff_hot
+   * - R11
+     - Capacitance across the coil outside the C1-C2 string dilutes the
+       negative resistance.
+     - blocks startup_margin
+     - The margin is measured, not computed: startup takes the coil's own
+       admittance out of an .ac run of the whole loaded core, so every
+       capacitance across the coil is in it. It prints ct_pf beside margin.
+     - startup at every corner
+   * - R12
+     - On-die decoupling near 50 pF resonates with 2 nH of bond wire at the
+       carrier.
+     - risks function
+     - No VDD to VSS decoupling is placed on the die. C_LR closes M1's loop to
+       VDD. The benches carry the bond-wire models and print the ripple.
+     - top.vdd_ripple_mv
+   * - C1
+     - Trim switches overstressed off and forward-biased on at the highest
+       code.
+     - reliability
+     - The switches are nfet_g5v0d10v5 (5 V oxide, off terminals at VDD), and
+       the LR-side MIM is 6 times the LG-side one so that on terminals swing
+       about one seventh of the tank. M1 and the buffer input are checked too.
+     - osc at every corner (rows trim_switch_oxide, trim_switch_junction,
+       core_oxide, buffer_oxide)
+   * - C2
+     - Binding rows pass on schematics although they are required on
+       extracted transistors.
+     - blocks release 0.2
+     - Not built yet: no block is drawn. From release 0.2 every binding row's
+       bench except supply runs with the extracted core, bias and detector
+       together. Listed in signoff/pending.
+     - pending
+   * - C3
+     - Comparator offset can flag a dead tank with no row seeing it.
+     - blocks function
+     - det ramps the tank from zero in each mismatch sample and prints the
+       trip amplitude, which must lie above 20 mV and below 200 mV.
+     - det.trip_mv with 16 samples (rows dead_tank_flag and live_tank_flag)

@@ -1,0 +1,15 @@
+Start-up margin at ff_hot
+=========================
+
+With the first tail (I_LSB = 190 uA, lowest code 0.76 mA), M1 of 400 um and
+C1/(C1 + C2) = 0.35, startup read a margin of 1.82 at typical but 1.40 at
+ff_hot, below the row's 1.5 and far below the 1.8 design target.
+
+Cause: at 125 C M1's g_m per ampere falls, the ff_hot trim code turns most of
+the bank on so its switch loss is largest there, and the mirror gives a little
+less than its nominal current.
+
+Fix: C1/(C1 + C2) = 0.45 (g_m,min down by 9 %), M1 500 um (more g_m per
+ampere in weak inversion) and I_LSB = 240 uA. The margin at ff_hot is now
+1.8 (startup, schematic). This is the minimum-power point: the lowest code is
+the least current that meets 1.8 at the worst corner.

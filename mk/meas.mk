@@ -1,0 +1,5 @@
+TCLSH ?= tclsh
+
+.PHONY: test-meas
+test-meas:
+	$(TCLSH) tests/run.tcl meas

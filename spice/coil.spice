@@ -1,0 +1,16 @@
+* Off-die sensing coil and spin sample, bench models
+
+* COIL
+* 10 nH with Q = 30 at 500 MHz: R = 2 pi 500 MHz 10 nH / 30 = 1.047 ohm.
+* The spin sample scales L by (1 + eta chi'), Electron Spin Resonance detectors
+* from 400 MHz to 360 GHz, section 1.3: L_chi = L + L eta chi'.
+.subckt cinola_coil LG LR eta_chi=0
+L1 LG N1 {10n * (1 + eta_chi)}
+R1 N1 LR 1.047
+.ends cinola_coil
+
+* SPIN SAMPLE
+* chi' of a Bloch line without saturation, same reference, section 1.3:
+* chi' = -(1/2) (w - w0) T2^2 w0 chi0 / (1 + T2^2 (w - w0)^2).
+* x = (w - w0) T2 is the detuning in linewidths, peak = w0 T2 chi0.
+.func chi_disp(x, peak) {-0.5 * peak * x / (1 + x * x)}
