@@ -1,5 +1,6 @@
 * Cinola noise: thermal frequency-noise floor at the highest code, an estimate from .noise and the tank formula
 .include benches/fixture.spice
+.include benches/osc_fixture.spice
 .include spice/coil.spice
 .option num_threads=1
 .option sparse
@@ -13,57 +14,21 @@ XPLG LG cinola_pad
 XPLR LR cinola_pad
 IAC LR LG dc 0 ac 1
 
-* INPUTS
-VF0 F0 0 {vdd * codebit(code, 0)}
-VF1 F1 0 {vdd * codebit(code, 1)}
-VF2 F2 0 {vdd * codebit(code, 2)}
-VF3 F3 0 {vdd * codebit(code, 3)}
-VF4 F4 0 {vdd * codebit(code, 4)}
-VF5 F5 0 {vdd * codebit(code, 5)}
-RF0 F0 FTRIM0 1k
-RF1 F1 FTRIM1 1k
-RF2 F2 FTRIM2 1k
-RF3 F3 FTRIM3 1k
-RF4 F4 FTRIM4 1k
-RF5 F5 FTRIM5 1k
-VA0 A0 0 {vdd * codebit(acode, 0)}
-VA1 A1 0 {vdd * codebit(acode, 1)}
-VA2 A2 0 {vdd * codebit(acode, 2)}
-VA3 A3 0 {vdd * codebit(acode, 3)}
-RA0 A0 ACODE0 1k
-RA1 A1 ACODE1 1k
-RA2 A2 ACODE2 1k
-RA3 A3 ACODE3 1k
-VEN EN0 0 pwl(0 {en0 * vdd} 5n {en0 * vdd} 5.3n {vdd})
-REN EN0 EN 1k
-VCE CE0 0 pwl(0 0 45n 0 45.3n {vdd})
-RCE CE0 CMPEN 1k
-VTN TN0 0 0.9
-RTN TN0 VTHN 10k
-VTP TP0 0 1.05
-RTP TP0 VTHP 10k
-XIREF IREF cinola_iref
-
 * DUT
-XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 cinola_core
-XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
-XDET VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT cinola_det
-XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf
-XPLLP OUTP cinola_pll
-XPLLN OUTN cinola_pll
+XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
 
 * TRIM SWITCH PROBES
 * The kit's nfet_g5v0d10v5 gives a fully-on switch negative or low channel noise, so the
 * switches' own contributions are dropped below. Each 1 Gohm probe across a switch's
 * drain and source gives the transfer that its channel noise 4kT gds sees instead, with
 * gds from the operating point. The switches' terminal resistances are dropped with them.
-RPW0 xcore.xa0 xcore.xb0 1g
-RPW1 xcore.xa1 xcore.xb1 1g
-RPW2 xcore.xa2 xcore.xb2 1g
-RPW3 xcore.xa3 xcore.xb3 1g
-RPW4 xcore.xa4 xcore.xb4 1g
-RPW5A xcore.xa5a xcore.xb5a 1g
-RPW5B xcore.xa5b xcore.xb5b 1g
+RPW0 xosc.xcore.xa0 xosc.xcore.xb0 1g
+RPW1 xosc.xcore.xa1 xosc.xcore.xb1 1g
+RPW2 xosc.xcore.xa2 xosc.xcore.xb2 1g
+RPW3 xosc.xcore.xa3 xosc.xcore.xb3 1g
+RPW4 xosc.xcore.xa4 xosc.xcore.xb4 1g
+RPW5A xosc.xcore.xa5a xosc.xcore.xb5a 1g
+RPW5B xosc.xcore.xa5b xosc.xcore.xb5b 1g
 
 .include benches/trim_ac.ctl
 .control
@@ -89,13 +54,13 @@ set sqrnoise
 alterparam en0 = 1
 reset
 op
-let gds0 = @m.xcore.xmsw0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds1 = @m.xcore.xmsw1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds2 = @m.xcore.xmsw2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds3 = @m.xcore.xmsw3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds4 = @m.xcore.xmsw4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds5a = @m.xcore.xmsw5a.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds5b = @m.xcore.xmsw5b.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds0 = @m.xosc.xcore.xmsw0.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds1 = @m.xosc.xcore.xmsw1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds2 = @m.xosc.xcore.xmsw2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds3 = @m.xosc.xcore.xmsw3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds4 = @m.xosc.xcore.xmsw4.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds5a = @m.xosc.xcore.xmsw5a.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds5b = @m.xosc.xcore.xmsw5b.msky130_fd_pr__nfet_g5v0d10v5[gds]
 set gds0_s = "$&gds0"
 set gds1_s = "$&gds1"
 set gds2_s = "$&gds2"
@@ -110,7 +75,7 @@ set coil_r = "$&coil_ohm"
 noise v(lg, lr) iac lin 1 $carrier_hz $carrier_hz 1
 let p_total = onoise_spectrum
 let p_coil = onoise_r.xcoil.r1
-let p_kit = onoise.m.xcore.xmsw0.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw1.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw2.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw3.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw4.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw5a.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xcore.xmsw5b.msky130_fd_pr__nfet_g5v0d10v5
+let p_kit = onoise.m.xosc.xcore.xmsw0.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw1.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw2.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw3.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw4.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw5a.msky130_fd_pr__nfet_g5v0d10v5 + onoise.m.xosc.xcore.xmsw5b.msky130_fd_pr__nfet_g5v0d10v5
 let p_probes = onoise_rpw0 + onoise_rpw1 + onoise_rpw2 + onoise_rpw3 + onoise_rpw4 + onoise_rpw5a + onoise_rpw5b
 let p_channel = 1e9 * (onoise_rpw0 * $gds0_s + onoise_rpw1 * $gds1_s + onoise_rpw2 * $gds2_s + onoise_rpw3 * $gds3_s + onoise_rpw4 * $gds4_s + onoise_rpw5a * $gds5a_s + onoise_rpw5b * $gds5b_s)
 let p_tank = p_total - p_kit - p_probes + p_channel

@@ -7,6 +7,7 @@
 * scaled by that before it is compared. The deck names its supply VSUP, drives
 * FTRIM from the parameter code, holds EN high at DC when en0 = 1, and has IAC across
 * the coil. The corner's supply and temperature return at the end.
+save v(lg) v(lr)
 let trim_vdd = @vsup[dc]
 let trim_lo = 0
 let trim_hi = 63

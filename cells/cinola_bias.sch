@@ -108,12 +108,12 @@ C {devices/lab_pin.sym} 800 370 0 1 {name=l61 sig_type=std_logic lab=ITAIL}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l62 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 800 430 0 1 {name=l63 sig_type=std_logic lab=TMA3}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MB L=0.5 W=600 nf=300 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MB L=0.5 W=640 nf=320 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 370 0 1 {name=l65 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l66 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {6 mA buffer tail; small drain area keeps the pair tail free at the carrier} 980 450 0 0 0.2 0.2 {}
+T {6.4 mA buffer tail: 100 mV a pin at ff_hot with margin; small drain area} 980 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MSBA L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 370 0 1 {name=l69 sig_type=std_logic lab=BM}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l70 sig_type=std_logic lab=EN}
