@@ -20,7 +20,12 @@ save i(vsup) v(xtb.xdut.en)
 tran 50p 400n 0 50p
 meas tran en_high max v(xtb.xdut.en) from = 100n to = 400n
 meas tran idd avg i(vsup) from = 200n to = 400n
+* No figure if EN rose, so a controller that leaves power-down fails the row.
 let idd_ua = -idd * 1e6
-echo "idd_ua = $&idd_ua"
+if en_high < 0.1 * @vsup[dc]
+  echo "idd_ua = $&idd_ua"
+else
+  echo "pd: EN rose while PD was high"
+end
 .endc
 .end

@@ -21,7 +21,12 @@ tran 25p 800n 0 25p
 meas tran t_ready when v(xtb.ready) = 0.9 rise = 1
 meas tran ready_high min v(xtb.ready) from = 600n to = 800n
 meas tran idd avg i(vsup) from = 600n to = 800n
+* No figure unless READY held high over the window, so a failed wake-up fails the row.
 let idd_ma = -idd * 1e3
-echo "idd_ma = $&idd_ma"
+if ready_high > 0.5 * @vsup[dc]
+  echo "idd_ma = $&idd_ma"
+else
+  echo "supply: READY was low during the window"
+end
 .endc
 .end

@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l13 sig_type=std_logic lab=IBUF}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-T {Vov 0.1 V at 3 mA: full switching above 150 mV} 980 50 0 0 0.2 0.2 {}
+T {300 um: steers the tail with the lowest-code swing} 980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN L=0.15 W=300 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l15 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=GN}
@@ -48,12 +48,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 260 200 0 0 {name=RLP L=3.2 model=res_high
 C {devices/lab_pin.sym} 260 170 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l22 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {200 ohm: 150 mV a pin into 50 ohm, headroom at 1.62 V} 200 250 0 0 0.2 0.2 {}
+T {243 ohm: 100 mV a pin into 50 ohm with margin, out of triode at 1.62 V} 200 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 520 200 0 0 {name=RLN L=3.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {200 ohm} 460 250 0 0 0.2 0.2 {}
+T {243 ohm} 460 250 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 780 200 0 0 {name=CWT gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 780 190 0 0 {name=l27 sig_type=std_logic lab=IBUF}
 T {tail wiring} 720 250 0 0 0.2 0.2 {}

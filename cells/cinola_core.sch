@@ -69,12 +69,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 780 200 0 0 {name=RST L=10.5 model=res_hig
 C {devices/lab_pin.sym} 780 170 0 0 {name=l31 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 780 230 0 0 {name=l32 sig_type=std_logic lab=LR}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {stiff leg 643 ohm with switch} 720 250 0 0 0.2 0.2 {}
+T {stiff leg 647 ohm, 667 with its switch} 720 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1040 200 0 0 {name=RSB L=33.8 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l34 sig_type=std_logic lab=LR}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l35 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {1930 ohm: 482 ohm Thevenin, 0.7 mA} 980 250 0 0 0.2 0.2 {}
+T {1.94 kohm: 500 ohm Thevenin, 0.69 mA} 980 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MNS L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l37 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l38 sig_type=std_logic lab=EN}
@@ -95,17 +95,17 @@ C {devices/lab_pin.sym} 20 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CA0 model=cap_mim_m3_1 W=6.50 L=6.50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 370 0 0 {name=l49 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 430 0 0 {name=l50 sig_type=std_logic lab=XA0}
-T {94 fF LG side} 200 450 0 0 0.2 0.2 {}
+T {90 fF LG side} 200 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 400 0 0 {name=MSW0 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l51 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l52 sig_type=std_logic lab=FTRIM0}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l53 sig_type=std_logic lab=XB0}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 450 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=CB0 model=cap_mim_m3_1 W=16.00 L=16.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 370 0 0 {name=l55 sig_type=std_logic lab=XB0}
 C {devices/lab_pin.sym} 780 430 0 0 {name=l56 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 450 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=RXA0 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l57 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l58 sig_type=std_logic lab=FB0}
@@ -129,17 +129,17 @@ C {devices/lab_pin.sym} 20 600 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA1 model=cap_mim_m3_1 W=9.19 L=9.19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l71 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l72 sig_type=std_logic lab=XA1}
-T {2 x 94 fF LG side} 200 650 0 0 0.2 0.2 {}
+T {2 x 90 fF LG side} 200 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 600 0 0 {name=MSW1 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l73 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l74 sig_type=std_logic lab=FTRIM1}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l75 sig_type=std_logic lab=XB1}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 650 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CB1 model=cap_mim_m3_1 W=22.63 L=22.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 570 0 0 {name=l77 sig_type=std_logic lab=XB1}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l78 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 650 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 600 0 0 {name=RXA1 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 570 0 0 {name=l79 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l80 sig_type=std_logic lab=FB1}
@@ -163,17 +163,17 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CA2 model=cap_mim_m3_1 W=13.00 L=13.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 770 0 0 {name=l93 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 830 0 0 {name=l94 sig_type=std_logic lab=XA2}
-T {4 x 94 fF LG side} 200 850 0 0 0.2 0.2 {}
+T {4 x 90 fF LG side} 200 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 800 0 0 {name=MSW2 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l95 sig_type=std_logic lab=XA2}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l96 sig_type=std_logic lab=FTRIM2}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l97 sig_type=std_logic lab=XB2}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 850 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=CB2 model=cap_mim_m3_1 W=32.00 L=32.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l99 sig_type=std_logic lab=XB2}
 C {devices/lab_pin.sym} 780 830 0 0 {name=l100 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 850 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 800 0 0 {name=RXA2 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l101 sig_type=std_logic lab=XA2}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l102 sig_type=std_logic lab=FB2}
@@ -197,17 +197,17 @@ C {devices/lab_pin.sym} 20 1000 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=18.38 L=18.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 970 0 0 {name=l115 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1030 0 0 {name=l116 sig_type=std_logic lab=XA3}
-T {8 x 94 fF LG side} 200 1050 0 0 0.2 0.2 {}
+T {8 x 90 fF LG side} 200 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1000 0 0 {name=MSW3 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l117 sig_type=std_logic lab=XA3}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l118 sig_type=std_logic lab=FTRIM3}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l119 sig_type=std_logic lab=XB3}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 1050 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=45.25 L=45.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 970 0 0 {name=l121 sig_type=std_logic lab=XB3}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l122 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1050 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1000 0 0 {name=RXA3 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 970 0 0 {name=l123 sig_type=std_logic lab=XA3}
 C {devices/lab_pin.sym} 1040 1030 0 0 {name=l124 sig_type=std_logic lab=FB3}
@@ -231,17 +231,17 @@ C {devices/lab_pin.sym} 20 1200 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1200 0 0 {name=CA4 model=cap_mim_m3_1 W=26.00 L=26.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l137 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l138 sig_type=std_logic lab=XA4}
-T {16 x 94 fF LG side} 200 1250 0 0 0.2 0.2 {}
+T {16 x 90 fF LG side} 200 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1200 0 0 {name=MSW4 L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l139 sig_type=std_logic lab=XA4}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l140 sig_type=std_logic lab=FTRIM4}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l141 sig_type=std_logic lab=XB4}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 1250 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1200 0 0 {name=CB4 model=cap_mim_m3_1 W=64.00 L=64.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l143 sig_type=std_logic lab=XB4}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l144 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1250 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1200 0 0 {name=RXA4 L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1170 0 0 {name=l145 sig_type=std_logic lab=XA4}
 C {devices/lab_pin.sym} 1040 1230 0 0 {name=l146 sig_type=std_logic lab=FB4}
@@ -265,17 +265,17 @@ C {devices/lab_pin.sym} 20 1400 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1400 0 0 {name=CA5A model=cap_mim_m3_1 W=26.00 L=26.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1370 0 0 {name=l159 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1430 0 0 {name=l160 sig_type=std_logic lab=XA5A}
-T {16 x 94 fF LG side} 200 1450 0 0 0.2 0.2 {}
+T {16 x 90 fF LG side} 200 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1400 0 0 {name=MSW5A L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1370 0 1 {name=l161 sig_type=std_logic lab=XA5A}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 540 1430 0 1 {name=l163 sig_type=std_logic lab=XB5A}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 1450 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1400 0 0 {name=CB5A model=cap_mim_m3_1 W=64.00 L=64.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1370 0 0 {name=l165 sig_type=std_logic lab=XB5A}
 C {devices/lab_pin.sym} 780 1430 0 0 {name=l166 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1450 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1400 0 0 {name=RXA5A L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1370 0 0 {name=l167 sig_type=std_logic lab=XA5A}
 C {devices/lab_pin.sym} 1040 1430 0 0 {name=l168 sig_type=std_logic lab=FB5A}
@@ -299,17 +299,17 @@ C {devices/lab_pin.sym} 20 1600 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CA5B model=cap_mim_m3_1 W=26.00 L=26.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1570 0 0 {name=l181 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1630 0 0 {name=l182 sig_type=std_logic lab=XA5B}
-T {16 x 94 fF LG side} 200 1650 0 0 0.2 0.2 {}
+T {16 x 90 fF LG side} 200 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1600 0 0 {name=MSW5B L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1570 0 1 {name=l183 sig_type=std_logic lab=XA5B}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l184 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l185 sig_type=std_logic lab=XB5B}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l186 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.1 V} 460 1650 0 0 0.2 0.2 {}
+T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1600 0 0 {name=CB5B model=cap_mim_m3_1 W=64.00 L=64.00 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1570 0 0 {name=l187 sig_type=std_logic lab=XB5B}
 C {devices/lab_pin.sym} 780 1630 0 0 {name=l188 sig_type=std_logic lab=LR}
-T {5.6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1650 0 0 0.2 0.2 {}
+T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1600 0 0 {name=RXA5B L=275 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1570 0 0 {name=l189 sig_type=std_logic lab=XA5B}
 C {devices/lab_pin.sym} 1040 1630 0 0 {name=l190 sig_type=std_logic lab=FB5B}

@@ -20,8 +20,10 @@ refers to signoff/cinola.toml or its locked limits.
      - A 3 mA fully switched buffer tail gives at most about 95 mV per pin into
        R_L in parallel with the PLL's 50 ohm.
      - blocks function
-     - 6 mA tail from the bias mirror, 243 ohm res_high_po loads. The pin fed by
-       the quiet gate swings less than the other (see doc/notes/buffer-pin-asymmetry.rst).
+     - 6.4 mA tail from the bias mirror, 243 ohm res_high_po loads, and a
+       1.2 pF capacitor from the driven gate to the tail so that both pins swing
+       alike (doc/notes/buffer-pin-asymmetry.rst). The pin figure is the
+       carrier's Fourier component, 112 mV at ff_hot.
      - top.pll_mv at every corner (row function)
    * - R2
      - With CLK running in power-down, flop clock energy alone gives 3.8 uA at
@@ -36,7 +38,7 @@ refers to signoff/cinola.toml or its locked limits.
        at ff_hot.
      - blocks startup_margin
      - C1, C2, the fixed capacitor CF and the trim bank all sit between LG and
-       LR. C_LR (30 pF) takes M1's current from LR back to VDD.
+       LR. C_LR (25 pF) takes M1's current from LR back to VDD.
      - startup and top at every corner
    * - R4
      - Lowest code sized at the row's 1.5 misses with switch loss, g_mb and the
@@ -44,7 +46,8 @@ refers to signoff/cinola.toml or its locked limits.
      - blocks startup_margin
      - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
        the bank's switch loss in place and M1 in an isolated p-well (body on S).
-       I_LSB = 240 uA, lowest code 0.96 mA nominal.
+       I_LSB = 265 uA; the lowest code draws 0.99 mA at typical and the
+       margin is 1.81 at ff_hot (doc/notes/margin-ff-hot.rst).
      - startup.margin at every corner (row startup_margin)
    * - R5
      - A hold node left high by a previous scan or by power-down leakage gives
@@ -75,17 +78,18 @@ refers to signoff/cinola.toml or its locked limits.
    * - R8
      - A +14 % bank leaves up to 1.4 % of error at ff_hot.
      - blocks frequency_spread
-     - A 6-bit bank of split units (57 fF a step, about 3.6 pF in all).
+     - A 6-bit bank of split units (about 60 fF a step, 3.7 pF in all); the
+       chosen codes are 14, 30 and 50 at ss_cold, tt and ff_hot.
        The freq bench fails when the chosen code is 0 or 63.
      - freq at every corner, with the chosen code printed
    * - R9
      - M1's bias charge drawn from C_LR at wake-up pulls LR down by 0.33 V and
        a 0.9 Mohm divider refills it in 80 us.
      - blocks wake_time
-     - A stiff leg (482 ohm Thevenin, 0.7 mA) holds LR while EN is high, and
+     - A stiff leg (500 ohm Thevenin, 0.69 mA) holds LR while EN is high, and
        C1 + C2 was cut to 10 pF by keeping the series value at 2.5 pF and
        putting the rest of the tank capacitance in CF. This was seen in the
-       first scratch run (doc/notes/lr-dip-at-wake.rst).
+       first scratch run (doc/notes/lr-dip-at-wake.rst). C_LR is 25 pF.
      - top.lr_dev_mv (row lr_recovery), top.s_low_v
    * - R10
      - An NMOS switch at LR's 1.2 V never turns on at ss_cold.
