@@ -78,9 +78,10 @@ refers to signoff/cinola.toml or its locked limits.
    * - R8
      - A +14 % bank leaves up to 1.4 % of error at ff_hot.
      - blocks frequency_spread
-     - A 6-bit bank of split units (about 60 fF a step, 3.7 pF in all); the
-       chosen codes are 14, 30 and 50 at ss_cold, tt and ff_hot.
-       The freq bench fails when the chosen code is 0 or 63.
+     - A 6-bit bank of split units spanning about -16 % to +18 % of the tank
+       capacitance at tt in steps of 0.28 % of the carrier
+       (doc/notes/trim-step.rst). The freq bench fails when the chosen code is
+       0 or 63.
      - freq at every corner, with the chosen code printed
    * - R9
      - M1's bias charge drawn from C_LR at wake-up pulls LR down by 0.33 V and

@@ -57,7 +57,7 @@ terminals are biased to the complement of the bit through 250 kohm.
 | LR | analog | coil return, held at VCM = 3/4 VDD |
 | IREF | analog in | 20 uA reference current sunk into the pin |
 | ACODE[3:0] | digital in | amplitude code, tail = I_LSB (4 + ACODE), I_LSB = 265 uA |
-| FTRIM[5:0] | digital in | frequency trim, about 60 fF (0.15 % of the carrier) a step |
+| FTRIM[5:0] | digital in | frequency trim, steps of about 0.28 % of the carrier |
 | VTHN | analog in | detector bias reference, 0.9 V |
 | VTHP | analog in | VTHN plus the amplitude threshold (150 mV) |
 | CLK | digital in | 50 MHz clock |
