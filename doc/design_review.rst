@@ -23,7 +23,7 @@ refers to signoff/cinola.toml or its locked limits.
      - 6.4 mA tail from the bias mirror, 243 ohm res_high_po loads, and a
        1.2 pF capacitor from the driven gate to the tail so that both pins swing
        alike (doc/notes/buffer-pin-asymmetry.rst). The pin figure is the
-       carrier's Fourier component, 112 mV at ff_hot.
+       carrier's Fourier component, 114 mV at ff_hot.
      - top.pll_mv at every corner (row function)
    * - R2
      - With CLK running in power-down, flop clock energy alone gives 3.8 uA at
@@ -47,7 +47,7 @@ refers to signoff/cinola.toml or its locked limits.
      - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
        the bank's switch loss in place and M1 in an isolated p-well (body on S).
        I_LSB = 265 uA; the lowest code draws 0.99 mA at typical and the
-       margin is 1.81 at ff_hot (doc/notes/margin-ff-hot.rst).
+       margin is 1.84 at ff_hot (doc/notes/margin-ff-hot.rst).
      - startup.margin at every corner (row startup_margin)
    * - R5
      - A hold node left high by a previous scan or by power-down leakage gives

@@ -76,20 +76,20 @@ simulate the controller as its kit cells at transistor level.
 
 | Row | Limit | Typical | Worst corner | Mismatch | Bench |
 |---|---|---|---|---|---|
-| amplitude_lowest_code | >= 100 mV | 414 mV | 372 mV ff_hot | | osc |
-| spin_ratio | -0.50 +/- 0.03 | -0.492 | -0.490 ss_cold | | spin |
-| frequency_spread | +/- 1.75 % | -0.02 % | -0.14 % ff_hot | | freq |
-| frequency_centre | +/- 0.2 % | -0.02 % | | | freq |
+| amplitude_lowest_code | >= 100 mV | 440 mV | 386 mV ff_hot | | osc |
+| spin_ratio | -0.50 +/- 0.03 | -0.493 | -0.491 ss_cold | | spin |
+| frequency_spread | +/- 1.75 % | +0.03 % | -0.14 % ff_hot | | freq |
+| frequency_centre | +/- 0.2 % | +0.03 % | | | freq |
 | wake_time | <= 1000 ns | 271 ns | 271 ns ss_cold | | top |
-| wake_amplitude | <= 10 % | 2.8 % | 3.0 % ss_cold | | top |
+| wake_amplitude | <= 10 % | 2.8 % | 2.9 % ss_cold | | top |
 | detector_error | <= 10 % | 6.1 % | 7.9 % ff_hot | 5.9 to 7.6 % | det |
 | powerdown_current | <= 5 uA | 0.42 uA | 0.59 uA ff_hot | | pd |
 | supply_current | <= 12 mA | 11.3 mA | | | supply |
 | function_typical | -0.50 +/- 0.03 | -0.494 | | | top_spin |
-| function | >= 100 mV | 123 mV | 112 mV ff_hot | | top |
-| startup_margin | >= 1.5 | 2.34 | 1.81 ff_hot | | startup |
-| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | 0.062 | 0.072 ff_hot | | noise |
-| amplitude_ratio (stretch) | >= 4 | 3.45 | 3.32 ss_cold, missed | | osc |
+| function | >= 100 mV | 124 mV | 114 mV ff_hot | | top |
+| startup_margin | >= 1.5 | 2.41 | 1.84 ff_hot | | startup |
+| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | 0.060 | 0.070 ff_hot | | noise |
+| amplitude_ratio (stretch) | >= 4 | 3.33 | 3.25 ss_cold, missed | | osc |
 | model_spin, model_frequency | <= 3 %, <= 0.3 % | not built | | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | | pending |
 
@@ -98,17 +98,17 @@ The project's own rows, from the same run:
 | Row | Limit | Typical | Worst corner | Mismatch | Bench |
 |---|---|---|---|---|---|
 | trim_switch_oxide | <= 5.0 V | 3.03 V | 3.09 V ff_hot | | osc |
-| trim_switch_junction | >= -0.3 V | -0.28 V | -0.28 V tt | | osc |
-| core_oxide | <= 1.98 V | 1.75 V | 1.75 V tt | | osc |
-| buffer_oxide | <= 1.98 V | 1.54 V | 1.56 V ss_cold | | osc |
+| trim_switch_junction | >= -0.3 V | -0.27 V | -0.27 V tt | | osc |
+| core_oxide | <= 1.98 V | 1.79 V | 1.79 V tt | | osc |
+| buffer_oxide | <= 1.98 V | 1.56 V | 1.57 V ss_cold | | osc |
 | dead_tank_flag | >= 20 mV | 111 mV | 94 mV ff_hot | 83 mV least | det |
 | live_tank_flag | <= 200 mV | 111 mV | 129 mV ss_cold | 128 mV most | det |
 | detector_headroom | >= 150 mV | 336 mV | 208 mV ss_cold | | det |
-| lr_recovery | <= 10 mV | 1.8 mV | 4.3 mV ss_cold | | top |
+| lr_recovery | <= 10 mV | 1.9 mV | 4.7 mV ss_cold | | top |
 
 At typical the lowest code draws 0.99 mA of tail current (startup.itail_ua at its
-operating point) and gives a tank amplitude of 414 mV; the highest code draws about
-5 mA and gives 1.43 V. The detector reads 78 to 106 mV at zero amplitude over the corners and trips at
+operating point) and gives a tank amplitude of 440 mV; the highest code draws about
+5 mA and gives 1.47 V. The detector reads 78 to 106 mV at zero amplitude over the corners and trips at
 83 to 129 mV of tank amplitude with the 150 mV threshold. The carrier figure at the
 PLL pins is the Fourier component at the carrier, because the buffer limits.
 
