@@ -13,9 +13,10 @@ Fix: C1/(C1 + C2) = 0.45 (g_m,min down by 9 %), M1 500 um (more g_m per
 ampere in weak inversion) and I_LSB = 240 uA gave 1.80. The buffer's
 neutralising capacitor added load across the coil and took it to 1.70, so
 I_LSB went to 260 uA (1.79) and then, by widening the tail fingers to 2.04 um
-against the diode's 2 um, to 265 uA: 1.81. The finer trim bank that came
-after (doc/notes/trim-step.rst) moved the ff_hot code from 52 to 48, so less of the
-bank is switched in, and
-the margin at ff_hot is now 1.84 (startup, schematic, CI run). This is the minimum-power point: the lowest code
-is the least current, in steps of the mirror, that meets 1.8 at the worst
-corner.
+against the diode's 2 um, to 265 uA (1.81). The finer trim bank that came after
+(doc/notes/trim-step.rst) moved the ff_hot code from 52 to 48, so less of the
+bank is switched in, and the margin at ff_hot is now 1.84 (startup, schematic,
+CI run).
+
+This is the minimum-power point: the lowest code is the least current, in steps
+of the mirror, that meets 1.8 at the worst corner.
