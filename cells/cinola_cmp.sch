@@ -201,3 +201,13 @@ C {devices/lab_pin.sym} 2400 890 0 0 {name=lw5 sig_type=std_logic lab=FLAG}
 C {devices/parax_cap.sym} 2400 960 0 0 {name=CWEVB gnd=VSS value=5f m=1}
 C {devices/lab_pin.sym} 2400 950 0 0 {name=lw6 sig_type=std_logic lab=EVB}
 T {estimated wire loads} 2340 620 0 0 0.2 0.2 {}
+T {clock inverter; hvt PMOS devices keep power-down leakage low} -60 50 0 0 0.2 0.2 {}
+T {EVB = NAND(CMPEN, CLKB): evaluate while CMPEN high, CLK low} 1540 50 0 0 0.2 0.2 {}
+T {tail 4 um, hvt: off in power-down} 740 350 0 0 0.2 0.2 {}
+T {cross-coupled PMOS, minimum length for fast regeneration} 1940 350 0 0 0.2 0.2 {}
+T {cross-coupled NMOS, 1 um} 340 650 0 0 0.2 0.2 {}
+T {reset switches: XP, XT, OP, OT to VSS between strobes} 1140 650 0 0 0.2 0.2 {}
+T {SETB = NOT OT} 340 950 0 0 0.2 0.2 {}
+T {CLRB = NOR(OP, CMPENB): FLAG cleared while CMPEN low} 1140 950 0 0 0.2 0.2 {}
+T {NAND SR latch holds FLAG between strobes} 340 1250 0 0 0.2 0.2 {}
+T {FLAG driver into the controller synchroniser} 1140 1550 0 0 0.2 0.2 {}
