@@ -29,142 +29,68 @@ tran 25p 600n 0 25p
 wrdata osc_low.dat v(lg) v(lr)
 alterparam acode = 15
 reset
-save v(lg) v(lr) v(vdd) v(xosc.s) v(xosc.xbuf.gp) v(xosc.ibuf) v(xosc.ftrim0) v(xosc.ftrim1) v(xosc.ftrim2) v(xosc.ftrim3) v(xosc.ftrim4) v(xosc.ftrim5)
+save v(lg) v(lr) v(vdd) v(xosc.s) v(xosc.xbuf.gp) v(xosc.ibuf) v(xosc.outn)
++ v(xosc.xdet.gate) v(xosc.detp) v(xosc.xdet.drain)
++ v(xosc.ftrim0) v(xosc.ftrim1) v(xosc.ftrim2) v(xosc.ftrim3) v(xosc.ftrim4) v(xosc.ftrim5)
 + v(xosc.xcore.xa0) v(xosc.xcore.xa1) v(xosc.xcore.xa2) v(xosc.xcore.xa3) v(xosc.xcore.xa4) v(xosc.xcore.xa5a) v(xosc.xcore.xa5b)
 + v(xosc.xcore.xb0) v(xosc.xcore.xb1) v(xosc.xcore.xb2) v(xosc.xcore.xb3) v(xosc.xcore.xb4) v(xosc.xcore.xb5a) v(xosc.xcore.xb5b)
 tran 25p 600n 0 25p
 wrdata osc_high.dat v(lg) v(lr)
 
 * DEVICE STRESS AT THE HIGHEST CODE
-* Trim switches (5 V oxide): worst gate-to-terminal voltage and lowest terminal.
-* M1 and the buffer's input device (1.8 V oxide): worst gate-to-drain or gate-to-source.
+* Trim switches (5 V oxide): worst gate-to-terminal voltage and lowest terminal,
+* over both terminals of every unit; bit 5 is two units.
 let sw_oxide_v = 0
 let sw_junction_v = 10
-let stress = vecmax(abs(v(xosc.xcore.xa0) - v(xosc.ftrim0)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
+foreach unit 0 1 2 3 4
+  set bit = $unit
+  foreach side xa xb
+    let stress = vecmax(abs(v(xosc.xcore.$side$unit) - v(xosc.ftrim$bit)))
+    if stress > sw_oxide_v
+      let sw_oxide_v = stress
+    end
+    let low = vecmin(v(xosc.xcore.$side$unit))
+    if low < sw_junction_v
+      let sw_junction_v = low
+    end
+  end
 end
-let low = vecmin(v(xosc.xcore.xa0))
-if low < sw_junction_v
-  let sw_junction_v = low
+set bit = 5
+foreach unit 5a 5b
+  foreach side xa xb
+    let stress = vecmax(abs(v(xosc.xcore.$side$unit) - v(xosc.ftrim$bit)))
+    if stress > sw_oxide_v
+      let sw_oxide_v = stress
+    end
+    let low = vecmin(v(xosc.xcore.$side$unit))
+    if low < sw_junction_v
+      let sw_junction_v = low
+    end
+  end
 end
-let stress = vecmax(abs(v(xosc.xcore.xb0) - v(xosc.ftrim0)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb0))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa1) - v(xosc.ftrim1)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa1))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb1) - v(xosc.ftrim1)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb1))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa2) - v(xosc.ftrim2)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa2))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb2) - v(xosc.ftrim2)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb2))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa3) - v(xosc.ftrim3)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa3))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb3) - v(xosc.ftrim3)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb3))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa4) - v(xosc.ftrim4)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa4))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb4) - v(xosc.ftrim4)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb4))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa5a) - v(xosc.ftrim5)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa5a))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb5a) - v(xosc.ftrim5)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb5a))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xa5b) - v(xosc.ftrim5)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xa5b))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let stress = vecmax(abs(v(xosc.xcore.xb5b) - v(xosc.ftrim5)))
-if stress > sw_oxide_v
-  let sw_oxide_v = stress
-end
-let low = vecmin(v(xosc.xcore.xb5b))
-if low < sw_junction_v
-  let sw_junction_v = low
-end
-let m1_oxide_v = vecmax(abs(v(vdd) - v(lg)))
+echo "sw_oxide_v = $&sw_oxide_v"
+echo "sw_junction_v = $&sw_junction_v"
+
+* 1.8 V oxide: M1 (gate LG, drain VDD, source S), the buffer's driven input device
+* (gate GP, drain OUTN, source the tail) and the detector's peak follower (gate
+* GATE, drain DRAIN, source DETP): worst gate-to-drain or gate-to-source.
+let m1_oxide_v = vecmax(abs(v(lg) - v(vdd)))
 let stress = vecmax(abs(v(lg) - v(xosc.s)))
 if stress > m1_oxide_v
   let m1_oxide_v = stress
 end
 let pair_oxide_v = vecmax(abs(v(xosc.xbuf.gp) - v(xosc.ibuf)))
-let stress = vecmax(abs(v(vdd) - v(xosc.xbuf.gp)))
+let stress = vecmax(abs(v(xosc.xbuf.gp) - v(xosc.outn)))
 if stress > pair_oxide_v
   let pair_oxide_v = stress
 end
-echo "sw_oxide_v = $&sw_oxide_v"
-echo "sw_junction_v = $&sw_junction_v"
+let det_oxide_v = vecmax(abs(v(xosc.xdet.gate) - v(xosc.detp)))
+let stress = vecmax(abs(v(xosc.xdet.gate) - v(xosc.xdet.drain)))
+if stress > det_oxide_v
+  let det_oxide_v = stress
+end
 echo "m1_oxide_v = $&m1_oxide_v"
 echo "pair_oxide_v = $&pair_oxide_v"
+echo "det_oxide_v = $&det_oxide_v"
 .endc
 .end

@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 540 570 0 1 {name=l81 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {40 uA replica, saturated at DETN = 0.27 V} 460 650 0 0 0.2 0.2 {}
+T {40 uA replica; DETN sits near 0.27 V at ss_cold} 460 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MRITHR L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l85 sig_type=std_logic lab=ITHR}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=IREF}

@@ -48,7 +48,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 260 200 0 0 {name=RLP L=3.2 model=res_high
 C {devices/lab_pin.sym} 260 170 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l22 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {243 ohm: 100 mV a pin into 50 ohm with margin, out of triode at 1.62 V} 200 250 0 0 0.2 0.2 {}
+T {243 ohm: R_L in parallel with the PLL 50 ohm sets the pin swing} 200 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 520 200 0 0 {name=RLN L=3.2 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l25 sig_type=std_logic lab=OUTN}

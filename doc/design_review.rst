@@ -119,9 +119,11 @@ refers to signoff/cinola.toml or its locked limits.
      - reliability
      - The switches are nfet_g5v0d10v5 (5 V oxide, off terminals at VDD), and
        the LR-side MIM is 6 times the LG-side one so that on terminals swing
-       about one seventh of the tank. M1 and the buffer input are checked too.
+       about one seventh of the tank. M1, the buffer input and the detector's
+       peak follower are checked too. The peak follower reads 2.13 to 2.31 V
+       and stays open (doc/notes/highest-code-amplitude.rst).
      - osc at every corner (rows trim_switch_oxide, trim_switch_junction,
-       core_oxide, buffer_oxide)
+       core_oxide, buffer_oxide, detector_oxide)
    * - C2
      - Binding rows pass on schematics although they are required on
        extracted transistors.

@@ -18,5 +18,13 @@ What follows from it, and what was checked:
 - The detector bench covers 200 mV to 1.1 V, as the plan's table does. The
   readings above 1.1 V, up to the real highest-code amplitude, are not
   covered by any bench yet; at 1.62 V the peak follower would have too little
-  headroom there. This stays open for the detector's next revision.
+  headroom there.
+- The detector's peak follower is overstressed. At the LG trough its gate sits
+  about 2A - V_GS below its source, which the hold capacitor keeps near the
+  last peak, so it stays under 1.98 V only up to about 1.2 V of tank
+  amplitude. osc.det_oxide_v reads 2.13 V at ss_cold, 2.22 V at tt and
+  2.31 V at ff_hot (row detector_oxide, pending). No fix has been tried yet.
+  Either a lower highest-code amplitude or an input divider ahead of the
+  followers, with the reading scaled back, would remove it; both change the
+  detector's error budget, so they belong to the detector's next revision.
 - The amplitude ratio (a stretch row) reads 3.25 to 3.55 against 4.

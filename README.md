@@ -100,7 +100,8 @@ The project's own rows, from the same run:
 | trim_switch_oxide | <= 5.0 V | 3.03 V | 3.09 V ff_hot | | osc |
 | trim_switch_junction | >= -0.3 V | -0.27 V | -0.27 V tt | | osc |
 | core_oxide | <= 1.98 V | 1.79 V | 1.79 V tt | | osc |
-| buffer_oxide | <= 1.98 V | 1.56 V | 1.57 V ss_cold | | osc |
+| buffer_oxide | <= 1.98 V | 1.46 V | 1.57 V ss_cold | | osc |
+| detector_oxide | <= 1.98 V | 2.22 V | 2.31 V ff_hot, missed, pending | | osc |
 | dead_tank_flag | >= 20 mV | 111 mV | 94 mV ff_hot | 83 mV least | det |
 | live_tank_flag | <= 200 mV | 111 mV | 129 mV ss_cold | 128 mV most | det |
 | detector_headroom | >= 150 mV | 336 mV | 208 mV ss_cold | | det |
