@@ -12,6 +12,7 @@ all: cells ctrl
 
 include mk/ctrl.mk
 include mk/meas.mk
+include mk/layout.mk
 
 # SCHEMATIC NETLISTS
 cells: $(CELLS:%=build/cells/%.spice)

@@ -10,6 +10,11 @@ LVSS 0 NVSS 1n
 RVSS NVSS VSS 0.2
 .ends cinola_board
 
+* WIRING ESTIMATES
+* M1's gate resistance: 100 poly fingers of 5 um contacted at one end, plus
+* their contacts. Capacitance-only extraction misses it, so it stays in every run.
+.param rgate=6
+
 * PLL INPUT
 * 0.5 pF pad, 1 nH bond wire, AC-coupled 50 ohm.
 .subckt cinola_pll OUT
@@ -25,8 +30,9 @@ CPAD N 0 0.5p
 .ends cinola_pad
 
 * REFERENCE CURRENT
-* 20 uA sunk into IREF from a source of 1 Mohm.
-.subckt cinola_iref IREF iref=20u
+* 20 uA sunk into IREF from a source of 1 Mohm; iref moves it over the datasheet's range.
+.param iref=20u
+.subckt cinola_iref IREF
 IS 0 IREF {iref}
 RS IREF 0 1meg
 .ends cinola_iref

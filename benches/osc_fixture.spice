@@ -36,7 +36,8 @@ RTP TP0 VTHP 10k
 XIREF IREF cinola_iref
 
 * DUT
-XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 cinola_core
+XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 G cinola_core
+RG LG G {rgate}
 XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
 XDET VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT cinola_det
 XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf

@@ -25,8 +25,10 @@ alterparam acode = 0
 alterparam en0 = 1
 reset
 ac lin 401 400e6 600e6
+* coil and on-die loop resistance, as the deck's parameters set them
+let rseries = @r.xcoil.r1[resistance]
 let w = 2 * pi * frequency
-let ycore = 1 / (v(lg) - v(lr)) - 1 / (1.047 + j(w * 10n))
+let ycore = 1 / (v(lg) - v(lr)) - 1 / (rseries + j(w * 10n))
 let zcore = 1 / ycore
 let xloop = imag(zcore) + w * 10n
 meas ac fres when xloop = 0 cross = 1
@@ -34,7 +36,7 @@ let rcore = real(zcore)
 meas ac rneg find rcore when xloop = 0 cross = 1
 let ctank = imag(ycore) / w
 meas ac ct find ctank when xloop = 0 cross = 1
-let margin = -rneg / 1.047
+let margin = -rneg / rseries
 let ct_pf = ct * 1e12
 let fres_mhz = fres * 1e-6
 echo "margin = $&margin"
@@ -43,5 +45,6 @@ let itail_ua = @m.xosc.xbias.xmt0.msky130_fd_pr__nfet_01v8[id] * 1e6
 echo "itail_ua = $&itail_ua"
 echo "ct_pf = $&ct_pf"
 echo "fres_mhz = $&fres_mhz"
+echo "rseries_ohm = $&rseries"
 .endc
 .end

@@ -16,12 +16,13 @@ C {devices/ipin.sym} -200 -40 0 0 {name=p9 lab=FTRIM2}
 C {devices/ipin.sym} -200 -20 0 0 {name=p10 lab=FTRIM3}
 C {devices/ipin.sym} -200 0 0 0 {name=p11 lab=FTRIM4}
 C {devices/ipin.sym} -200 20 0 0 {name=p12 lab=FTRIM5}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=500 nf=100 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/iopin.sym} -200 40 0 0 {name=p13 lab=G}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=LG}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=S}
-T {100 fingers: weak inversion at ff_hot; isolated p-well, body on S, no g_mb} -60 50 0 0 0.2 0.2 {}
+T {160 fingers: near weak inversion at ff_hot; isolated p-well, body on S, no g_mb} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=47.7 L=47.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l6 sig_type=std_logic lab=S}
