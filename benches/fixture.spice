@@ -15,6 +15,11 @@ RVSS NVSS VSS 0.2
 * their contacts. Capacitance-only extraction misses it, so it stays in every run.
 .param rgate=6
 
+* DETECTOR REFERENCES
+* VTHN at 0.6 VDD keeps the peak follower inside its oxide at the trough and in
+* saturation at the peak; VTHP sits the threshold above it, both through 10 kohm.
+.param threshold=0.10
+
 * PLL INPUT
 * 0.5 pF pad, 1 nH bond wire, AC-coupled 50 ohm.
 .subckt cinola_pll OUT

@@ -29,9 +29,9 @@ VEN EN0 0 pwl(0 {en0 * vdd} 5n {en0 * vdd} 5.3n {vdd})
 REN EN0 EN 1k
 VCE CE0 0 pwl(0 0 45n 0 45.3n {vdd})
 RCE CE0 CMPEN 1k
-VTN TN0 0 0.9
+VTN TN0 0 {0.6 * vdd}
 RTN TN0 VTHN 10k
-VTP TP0 0 1.05
+VTP TP0 0 {0.6 * vdd + threshold}
 RTP TP0 VTHP 10k
 XIREF IREF cinola_iref
 
@@ -39,7 +39,7 @@ XIREF IREF cinola_iref
 XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 G cinola_core
 RG LG G {rgate}
 XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
-XDET VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT cinola_det
+XDET VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
 XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf
 XPLLP OUTP cinola_pll
 XPLLN OUTN cinola_pll

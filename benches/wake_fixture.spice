@@ -34,9 +34,9 @@ VCK CK0 0 pulse(0 {vdd} 10n 0.3n 0.3n 9.7n 20n)
 RCK CK0 CLK 50
 VPD PD0 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 0.3n} 0 {tend} 0 {tend + 0.3n} {vdd})
 RPD PD0 PD 1k
-VTN TN0 0 0.9
+VTN TN0 0 {0.6 * vdd}
 RTN TN0 VTHN 10k
-VTP TP0 0 1.05
+VTP TP0 0 {0.6 * vdd + threshold}
 RTP TP0 VTHP 10k
 XIREF IREF cinola_iref
 

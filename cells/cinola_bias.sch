@@ -143,9 +143,3 @@ C {devices/lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {40 uA threshold follower} 720 650 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1040 600 0 0 {name=CWIREF gnd=VSS value=50f m=1}
-C {devices/lab_pin.sym} 1040 590 0 0 {name=l89 sig_type=std_logic lab=IREF}
-T {mirror gate line} 980 650 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1300 600 0 0 {name=CWTAIL gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 1300 590 0 0 {name=l90 sig_type=std_logic lab=ITAIL}
-T {tail wiring} 1240 650 0 0 0.2 0.2 {}

@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} 780 300 0 1 {name=l34 sig_type=std_logic lab=EVB}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {evaluates while CMPEN is high and CLK low} 840 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M2 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l37 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l38 sig_type=std_logic lab=DETP}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {small pair: low kickback on the hold node} 1240 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M3 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 um by 0.5 um: 3.5 mV offset, 1 % kickback on the hold node} 1240 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l41 sig_type=std_logic lab=XT}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=l42 sig_type=std_logic lab=DETT}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l43 sig_type=std_logic lab=TAIL}

@@ -1,6 +1,16 @@
 source [file join [file dirname [info script]] wave.tcl]
 
-# Wake-up figures from top.dat: PD falls at 20 ns (its edge centre 20.15 ns).
+# Wake-up figures from top.dat. PD falls at 20 ns (its edge centre 20.15 ns) unless
+# -release gives the edge centre in ns.
+set release 20.15e-9
+if {[lindex $argv 0] eq "-release"} {
+    set value [lindex $argv 1]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "post_top: -release takes a time in ns, not '$value'"
+    }
+    set release [expr {$value * 1e-9}]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] == 1} {
     set file [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -8,7 +18,6 @@ if {[llength $argv] == 1} {
 } else {
     error "post_top: give the record or set SIGNOFF_DIR"
 }
-set release 20.15e-9
 
 # first crossing after PD release, so that nothing seen in power-down counts
 proc after_release {time signal level} {
@@ -49,6 +58,7 @@ if {[catch {after_release $time $ready [expr {$vdd / 2}]} t_ready]} {
     puts [format "ready_ns = %.1f" [expr {1e9 * ($stop - $release)}]]
     puts "settle_pct = 100"
     puts "pll_mv = 0"
+    puts "drift_ppm = 1000000"
     exit 0
 }
 puts [format "ready_ns = %.2f" [expr {1e9 * ($t_ready - $release)}]]
@@ -62,3 +72,12 @@ foreach pin {v(xtb.xpllp.n2) v(xtb.xplln.n2)} {
     lappend pins [wave::fundamental $time [wave::column $data $pin] [expr {$t_ready + 20e-9}] $stop]
 }
 puts [format "pll_mv = %.2f" [expr {1e3 * [tcl::mathfunc::min {*}$pins]}]]
+
+# CARRIER DRIFT AFTER READY
+# The carrier over 100 ns from READY + 100 ns against the last 200 ns of the run.
+if {$stop - 200e-9 < $t_ready + 200e-9} {
+    error "post_top: the run ends [format %.0f [expr {1e9 * ($stop - $t_ready)}]] ns after READY, too soon for the drift windows"
+}
+set early [wave::frequency $time $tank [expr {$t_ready + 100e-9}] [expr {$t_ready + 200e-9}]]
+set late [wave::frequency $time $tank [expr {$stop - 200e-9}] $stop]
+puts [format "drift_ppm = %.3f" [expr {1e6 * abs($early - $late) / $late}]]

@@ -13,3 +13,22 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# MERGED EXTRACTION
+# The whole-circuit benches take each drawn block extracted flat, capacitance
+# only, with its parallel fingers merged into one device each.
+.PHONY: merged plots
+
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/merge.tcl
+	@mkdir -p build/merged
+	cd build/merged && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/merge.tcl < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "merged: no subcircuit in $@"; tail -20 build/merged/$*.log; exit 1; }
+
+# LAYOUT PICTURES
+plots: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $*

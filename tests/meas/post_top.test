@@ -15,7 +15,8 @@ source [file join [file dirname [info script]] helpers.tcl]
 #   before EN and at 0.25 V only after EN + 300 ns.
 #   The PLL pins reach 0.42 V and 0.38 V at 116 ns, half that before 110 ns.
 #   The READY runt of the failing wake-up climbs only to 0.7 V.
-set time [grid 0 340e-9]
+#   The carrier holds 500 MHz throughout, so drift_ppm = 0.
+set time [grid 0 640e-9]
 set stop [lindex $time end]
 set creep [expr {1 + 0.02 * (112e-9 - ($stop - 100e-9)) / 100e-9}]
 set shape [list 22.15e-9 0 90e-9 0.92 102e-9 0.92 112e-9 $creep $stop 1.02]
@@ -57,30 +58,79 @@ proc check {result} {
         [within_abs [dict get $result lr_dev_mv] 15.00 0.05] [within_abs [dict get $result s_low_v] 0.35 1e-4] \
         [within [dict get $result amp_final_mv] [expr {300 * hypot(1, 0.12)}] 2e-3] \
         [within [dict get $result vdd_ripple_mv] 5.00 2e-3] [within_abs [dict get $result ready_ns] 80.25 0.01] \
-        [within_abs [dict get $result settle_pct] 8.00 0.05] [within [dict get $result pll_mv] 380 1e-3]
+        [within_abs [dict get $result settle_pct] 8.00 0.05] [within [dict get $result pll_mv] 380 1e-3] \
+        [within_abs [dict get $result drift_ppm] 0 0.5]
 }
 
-set keys {en_ns lr_dev_mv s_low_v amp_final_mv vdd_ripple_mv ready_ns settle_pct pll_mv}
+set keys {en_ns lr_dev_mv s_low_v amp_final_mv vdd_ripple_mv ready_ns settle_pct pll_mv drift_ppm}
 
 # FIGURES
 
 test post-top-figures {wake-up figures from placed edges and envelopes} -body {
     check [run_post post_top.tcl $record]
-} -result [list $keys ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok]
 
 # A second full record costs a second or so, so the swapped pins are read
 # through SIGNOFF_DIR.
 test post-top-signoff-dir {top.dat from SIGNOFF_DIR, with pll_mv from the smaller pin in either order} -body {
     set swapped [top_record swapped.dat [lreplace $names 7 8 v(xtb.xplln.n2) v(xtb.xpllp.n2)] ready]
     check [run_post_in [fill_folder run top.dat $swapped] post_top.tcl]
-} -result [list $keys ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok]
 
 test post-top-never-ready {a READY that never crosses half the supply fails its rows} -body {
     set result [run_post post_top.tcl [top_record never.dat $names runt]]
     list [dict keys $result] [within_abs [dict get $result en_ns] 2.00 0.01] \
         [dict get $result ready_ns] [dict get $result settle_pct] [dict get $result pll_mv] \
-        [string match {*READY did not rise*} $post_stderr]
-} -result [list $keys ok [format %.1f [expr {1e9 * $stop - 20.15}]] 100 0 1]
+        [dict get $result drift_ppm] [string match {*READY did not rise*} $post_stderr]
+} -result [list $keys ok [format %.1f [expr {1e9 * $stop - 20.15}]] 100 0 1000000 1]
+
+# RELEASE TIME
+
+test post-top-release {-release moves the reference of en_ns and ready_ns} -body {
+    set result [run_post post_top.tcl -release 10.15 $record]
+    list [within_abs [dict get $result en_ns] 12.00 0.01] [within_abs [dict get $result ready_ns] 90.25 0.01]
+} -result {ok ok}
+
+test post-top-release-garbled {a -release that is no time exits non-zero} -body {
+    run_post post_top.tcl -release soon $record
+} -returnCodes error -match glob -result {*-release takes a time in ns*}
+
+# CARRIER DRIFT
+
+# The tank moves to 500.1 MHz (+200 ppm) or 499.9 MHz (-200 ppm) at 380 ns, between
+# the early window (200 to 300 ns) and the late one (440 to 640 ns).
+proc stepped_tank {ppm} {
+    set lg {}
+    set lr {}
+    foreach t $::time {
+        set x [expr {$::omega * ($t + $ppm * 1e-6 * max(0.0, $t - 380e-9))}]
+        set envelope [expr {0.3 * [pwl $t $::shape]}]
+        lappend lg [expr {1.2 + $envelope * sin($x)}]
+        lappend lr [expr {1.2 + [pwl $t {110e-9 -0.021075 128e-9 -0.012075 132e-9 0}] - 0.12 * $envelope * cos($x)}]
+    }
+    list $lg $lr
+}
+
+foreach {name ppm} {up 200 down -200} {
+    test post-top-drift-$name "a carrier step of $ppm ppm after READY reads 200 ppm" -body {
+        set saved $columns
+        lassign [stepped_tank $ppm] lg lr
+        dict set columns lg $lg
+        dict set columns lr $lr
+        set result [run_post post_top.tcl [top_record drift_$name.dat $names ready]]
+        set columns $saved
+        within [dict get $result drift_ppm] 200 0.02
+    } -result ok
+}
+
+test post-top-drift-short {a run that ends too soon after READY for both windows exits non-zero} -body {
+    set last [expr {[llength [lmap t $time {if {$t > 480e-9} continue; set t}]] - 1}]
+    set short [list [lrange $time 0 $last]]
+    foreach key {lg lr ready timeout en s pllp plln detp vdd vss} {
+        lappend short [lrange [dict get $columns $key] 0 $last]
+    }
+    run_post post_top.tcl [write_wave short.dat $names {*}$short]
+} -returnCodes error -match glob -result {*too soon for the drift windows*}
 
 # FAULTS
 
@@ -107,6 +157,6 @@ test post-top-garbled {a short row exits non-zero} -body {
 test post-top-ready-before-release {a READY pulse before release is not READY} -body {
     dict set columns pulse [lmap t $time {pwl $t {4.85e-9 0 5.15e-9 1.78 6.85e-9 1.78 7.15e-9 0 100.25e-9 0 100.55e-9 1.78}}]
     check [run_post post_top.tcl [top_record pulse.dat $names pulse]]
-} -result [list $keys ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok]
 
 finish
