@@ -8,11 +8,12 @@ CORNER ?= tt
 
 .PHONY: all cells ctrl test check signoff sim wake clean
 
-all: cells ctrl
+all: cells ctrl layout merged
 
 include mk/ctrl.mk
 include mk/meas.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # SCHEMATIC NETLISTS
 cells: $(CELLS:%=build/cells/%.spice)

@@ -21,8 +21,6 @@ iref board IREF 20u
 rref board IREF 1meg
 
 * CONTROL
-ven en_source 0 {vdd}
-ren en_source EN 1k
 racode0 0 ACODE0 1k
 racode1 0 ACODE1 1k
 racode2 0 ACODE2 1k
@@ -30,12 +28,14 @@ racode3 0 ACODE3 1k
 vclk clk_source 0 pulse(0 {vdd} 10n 0.3n 0.3n 9.7n 20n)
 rclk clk_source CLK 50
 
-* Each amplitude step opens with 20 ns of CMPEN low, so every reading starts from the clamps.
+* Each amplitude step opens with 20 ns of power-down (EN and CMPEN low), so every
+* reading starts from the clamps.
 vcmpen cmpen_source 0 pwl(0 0 20n 0 20.3n {vdd} 170n {vdd} 170.3n 0 190n 0 190.3n {vdd}
 + 340n {vdd} 340.3n 0 360n 0 360.3n {vdd} 510n {vdd} 510.3n 0 530n 0 530.3n {vdd}
 + 680n {vdd} 680.3n 0 700n 0 700.3n {vdd} 850n {vdd} 850.3n 0 870n 0 870.3n {vdd}
 + 1020n {vdd} 1020.3n 0 1040n 0 1040.3n {vdd})
 rcmpen cmpen_source CMPEN 1k
+ren cmpen_source EN 1k
 
 * TANK DRIVE
 * 200, 300, 500 and 800 mV and 1.1 V at LG, above the highest-code amplitude at every
@@ -55,7 +55,7 @@ vreturn LR 0 1.2
 xbias VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 ITAIL IBUF IBLEED IREP ITHR cinola_bias
 rtail VDD ITAIL 300
 rbuf VDD IBUF 50
-xdet VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
+xdet VDD VSS LG VTHN VTHP IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
 xcmp VDD VSS DETP DETT CLK CMPEN FLAG cinola_cmp
 cflag FLAG 0 5f
 

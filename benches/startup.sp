@@ -40,9 +40,6 @@ let margin = -rneg / rseries
 let ct_pf = ct * 1e12
 let fres_mhz = fres * 1e-6
 echo "margin = $&margin"
-* lowest-code tail current at the operating point of the .ac run
-let itail_ua = @m.xosc.xbias.xmt0.msky130_fd_pr__nfet_01v8[id] * 1e6
-echo "itail_ua = $&itail_ua"
 echo "ct_pf = $&ct_pf"
 echo "fres_mhz = $&fres_mhz"
 echo "rseries_ohm = $&rseries"

@@ -3,10 +3,14 @@ set cell $env(CELL)
 crashbackups stop
 drc off
 
+# The cell is flattened first: extracted through its subcells, a deep n-well
+# block hands its substrate parasitics to the isolated p-well's net.
 gds read ../layout/$cell.gds
 load $cell
 select top cell
 expand
+flatten ${cell}_flat
+load ${cell}_flat
 
 # EXTRACT
 extract do local
@@ -18,20 +22,116 @@ ext2spice format ngspice
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice -o $cell.magic.spice
 
-# Magic writes equal parallel fingers as M copies, which ngspice gives one
-# mismatch draw and whose junction areas, already the node's share, it would
-# multiply again. Write one device of the summed width with nf fingers
-# instead, so the model still bins on the finger width.
+# MERGE
+# Fingers with the same gate, bulk, length, finger width and pair of diffusion
+# nets become one device of the summed width with nf fingers, so the model bins
+# on the finger width and mismatch sees the whole area. Magic gives a shared
+# diffusion's area to one finger of the pair, so the areas and perimeters are
+# summed net by net.
 set file [open $cell.magic.spice]
-set lines [split [read $file] \n]
+set lines {}
+foreach line [split [read $file] \n] {
+    if {[string index $line 0] eq "+"} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
 close $file
-set file [open $cell.spice w]
+
+# a SPICE number with its scale suffix (Magic writes 2.8394k)
+proc number {text} {
+    if {![regexp -nocase {^([-+0-9.e]+)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
+        error "merge: '$text' is not a number"
+    }
+    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    return [expr {$mantissa * $scale}]
+}
+
+proc add {name net value} {
+    upvar $name sums
+    if {[dict exists $sums $net]} {
+        set value [expr {[dict get $sums $net] + $value}]
+    }
+    dict set sums $net $value
+}
+
+set groups [dict create]
+set order {}
+set kept {}
 foreach line $lines {
-    if {[regexp {^(X.* w=)([0-9.]+)( .*) M=([0-9]+)$} $line -> head width tail copies]} {
-        set line "$head[expr {$width * $copies}]$tail nf=$copies"
+    if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$} $line -> drain gate source bulk model rest]} {
+        lappend kept $line
+        continue
+    }
+    set values [dict create]
+    foreach pair $rest {
+        lassign [split $pair =] name value
+        dict set values [string tolower $name] [number $value]
+    }
+    foreach name {ad pd as ps w l} {
+        if {![dict exists $values $name]} {
+            error "merge: no $name in '$line'"
+        }
+    }
+    set ends [lsort [list $drain $source]]
+    set key [list $model $gate $bulk $ends [dict get $values l] [dict get $values w]]
+    if {![dict exists $groups $key]} {
+        lappend order $key
+        dict set groups $key [dict create count 0 area {} perimeter {}]
+    }
+    dict with groups $key {
+        incr count
+        add area $drain [dict get $values ad]
+        add area $source [dict get $values as]
+        add perimeter $drain [dict get $values pd]
+        add perimeter $source [dict get $values ps]
+    }
+}
+
+# ports in the schematic's order
+set file [open ../cells/$cell.spice]
+set schematic [read $file]
+close $file
+if {![regexp -line "^\\.subckt $cell (.*)$" $schematic -> ports]} {
+    error "merge: no subcircuit $cell in build/cells/$cell.spice"
+}
+
+set file [open $cell.spice w]
+set index 0
+foreach line $kept {
+    if {[regexp {^\.subckt } $line]} {
+        puts $file ".subckt $cell $ports"
+        foreach key $order {
+            lassign $key model gate bulk ends length width
+            lassign $ends drain source
+            set group [dict get $groups $key]
+            set count [dict get $group count]
+            set area [dict get $group area]
+            set perimeter [dict get $group perimeter]
+            if {$drain eq $source} {
+                set ad [expr {[dict get $area $drain] / 2.0}]
+                set as $ad
+                set pd [expr {[dict get $perimeter $drain] / 2.0}]
+                set ps $pd
+            } else {
+                set ad [dict get $area $drain]
+                set as [dict get $area $source]
+                set pd [dict get $perimeter $drain]
+                set ps [dict get $perimeter $source]
+            }
+            puts $file [format "XM%d %s %s %s %s %s ad=%g pd=%g as=%g ps=%g w=%g l=%s nf=%d" \
+                [incr index] $drain $gate $source $bulk $model $ad $pd $as $ps \
+                [expr {$width * $count}] $length $count]
+        }
+        continue
+    }
+    if {[regexp {^\.ends} $line]} {
+        puts $file ".ends $cell"
+        continue
     }
     puts $file $line
 }

@@ -10,9 +10,11 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+	@! grep -q '^Error' build/layout/$*.log || { grep '^Error' build/layout/$*.log; rm -f $@; exit 1; }
 
 # MERGED EXTRACTION
 # The whole-circuit benches take each drawn block extracted flat, capacitance
@@ -21,10 +23,12 @@ build/layout/%.gds: layout/%.tcl
 
 merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
-build/merged/%.spice: build/layout/%.gds layout/merge.tcl
+build/merged/%.spice: build/layout/%.gds build/cells/%.spice layout/merge.tcl
 	@mkdir -p build/merged
+	@rm -f $@
 	cd build/merged && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/merge.tcl < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
+	@! grep -q '^Error' build/merged/$*.log || { grep '^Error' build/merged/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "merged: no subcircuit in $@"; tail -20 build/merged/$*.log; exit 1; }
 
 # LAYOUT PICTURES

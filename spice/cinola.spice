@@ -6,7 +6,7 @@
 * ANALOG
 XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 G cinola_core
 XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
-XDET VDD VSS LG VTHN VTHP CMPEN IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
+XDET VDD VSS LG VTHN VTHP IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
 XCMP VDD VSS DETP DETT CLKG CMPEN FLAG cinola_cmp
 XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf
 
