@@ -6,7 +6,7 @@ namespace eval freq {
 
     # The slowest node that moves the carrier is the buffer's input coupling (90 ns), so
     # the carrier has settled by 400 ns. A 5 us run at tt read the same carrier within
-    # 2 ppm from 0.3 us to its end.
+    # 4 ppm from 0.3 us to its end.
     variable stop 600n       ;# transient length
     variable window 200e-9   ;# carrier taken over the end of the run
     variable lowest 0

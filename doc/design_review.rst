@@ -4,8 +4,11 @@ Design review
 The plan was broken by independent reads before design, and again by a second
 read of the plan once the first fixes were in. Each finding below has the case
 that failed, its severity, what the circuit does about it and the bench that
-shows it. Figures are from the schematic runs named in the README; a row name
-refers to signoff/cinola.toml or its locked limits.
+shows it. Figures are from the runs named in the README, on the extracted core,
+bias mirror and detector unless a row says schematic; a row name refers to
+signoff/cinola.toml or its locked limits. The R rows come from the reads of the
+plan, the C rows from the review of the first circuits, and the F rows from the
+review of release 0.1, whose long runs the benches now repeat.
 
 .. list-table::
    :header-rows: 1
@@ -45,26 +48,27 @@ refers to signoff/cinola.toml or its locked limits.
        describing function.
      - blocks startup_margin
      - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
-       the bank's switch loss in place and M1 in an isolated p-well (body on S).
-       I_LSB = 265 uA; the lowest code draws 0.99 mA at typical and the
-       margin is 1.84 at ff_hot (doc/notes/margin-ff-hot.rst).
+       the bank's switch loss, the loop and gate wiring (F4) in place and M1
+       in an isolated p-well (body on S). The lowest code draws 1.35 mA and
+       the margin is 1.81 at ff_hot (doc/notes/margin-ff-hot.rst,
+       doc/notes/tank-loop-wiring.rst).
      - startup.margin at every corner (row startup_margin)
    * - R5
      - A hold node left high by a previous scan or by power-down leakage gives
        READY while the tank is still small.
      - blocks wake_amplitude
      - The detector clamps the hold node to VSS and opens the follower's drain
-       while CMPEN is low. CMPEN rises two cycles after EN, the comparator's
-       latch is cleared while CMPEN is low, and the controller counts FLAG only
-       after it was seen low once.
+       in power-down (EN low). CMPEN rises two cycles after EN, the
+       comparator's latch is cleared while CMPEN is low, and the controller
+       counts FLAG only after it was seen low once.
      - top starts with the hold node at 1.6 V (row wake_amplitude); the planted
-       fault that removes the clamp is not built yet and is listed as pending
+       fault detector_clamp removes the clamp and must fail that row
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.
      - blocks detector_error
-     - LG is coupled through 7.2 pF to lvt followers with body on source,
-       biased from VTHN.
+     - LG reaches lvt followers with body on source through a capacitive
+       divider of 0.75, biased from VTHN at 0.6 VDD (F1).
      - det.err_pct with 16 mismatch samples, det.headroom_mv (row
        detector_headroom)
    * - R7
@@ -95,8 +99,9 @@ refers to signoff/cinola.toml or its locked limits.
    * - R10
      - An NMOS switch at LR's 1.2 V never turns on at ss_cold.
      - blocks frequency_spread
-     - Each unit is a MIM, the switch and a MIM, with both switch terminals
-       biased to the complement of the bit through 250 kohm.
+     - Each unit is a MIM, the switch and a MIM, with the switch terminals
+       biased to the complement of the bit through 50 kohm (LG side) and
+       10 kohm (LR side).
      - freq at ss_cold and ff_hot
    * - R11
      - Capacitance across the coil outside the C1-C2 string dilutes the
@@ -120,21 +125,88 @@ refers to signoff/cinola.toml or its locked limits.
      - The switches are nfet_g5v0d10v5 (5 V oxide, off terminals at VDD), and
        the LR-side MIM is 6 times the LG-side one so that on terminals swing
        about one seventh of the tank. M1, the buffer input and the detector's
-       peak follower are checked too. The peak follower reads 2.13 to 2.31 V
-       and stays open (doc/notes/highest-code-amplitude.rst).
+       peak follower are checked too, at the highest code with a coil of Q 45
+       and IREF 25 % high (F3).
      - osc at every corner (rows trim_switch_oxide, trim_switch_junction,
        core_oxide, buffer_oxide, detector_oxide)
    * - C2
      - Binding rows pass on schematics although they are required on
        extracted transistors.
      - blocks release 0.2
-     - Not built yet: no block is drawn. From release 0.2 every binding row's
-       bench except supply runs with the extracted core, bias and detector
-       together. Listed in signoff/pending.
-     - pending
+     - The core, bias mirror and detector are drawn, LVS-clean and simulated
+       as their merged extractions in every bench of signoff/cinola.toml;
+       each also has a configuration of its own with DRC, LVS and one row.
+     - signoff/cinola_core.toml, cinola_bias.toml, cinola_det.toml and every
+       row of signoff/cinola.toml
    * - C3
      - Comparator offset can flag a dead tank with no row seeing it.
      - blocks function
      - det ramps the tank from zero in each mismatch sample and prints the
        trip amplitude, which must lie above 20 mV and below 200 mV.
      - det.trip_mv with 16 samples (rows dead_tank_flag and live_tank_flag)
+   * - F1
+     - The highest code makes 1.37 to 1.48 V while det drives only 200 mV to
+       1.1 V, and the peak follower sees 2.13 to 2.31 V of oxide stress.
+     - blocks detector_error
+     - The highest code is bounded (F3) to 0.82 to 0.94 V, a capacitive
+       divider of 0.75 sits ahead of the followers, VTHN is 0.6 VDD, and
+       DETP - DETN reads 0.68 times the tank amplitude
+       (doc/notes/detector-range.rst). det drives 200 mV to 1.1 V.
+     - det at every corner with 16 samples (rows detector_error,
+       detector_headroom); osc (row detector_oxide)
+   * - F2
+     - At tt the carrier settles 0.28 % above the figure freq took at 600 ns,
+       outside frequency_centre.
+     - blocks frequency_centre
+     - The buffer's input bias went from 100 to 20 kohm, so the input settles
+       in 90 ns after the tail step at EN, and the bank's bias from 250 to 50
+       and 10 kohm for the settling after power-on
+       (doc/notes/carrier-settling.rst). freq takes the carrier at 400 to
+       600 ns.
+     - freq at every corner; top.drift_ppm (row carrier_drift)
+   * - F3
+     - A coil of Q 45 at the highest code gives 1.70 V, M1 2.02 V gate to
+       drain and the detector's follower 2.53 V.
+     - reliability
+     - The highest code draws about 3.0 mA instead of 5 mA
+       (doc/notes/highest-code-amplitude.rst). Every stress row is judged with
+       a coil of Q 45, IREF 25 % high and 0.1 ohm of loop wiring.
+     - osc with at = {rcoil, iref, rloop} at every corner
+   * - F4
+     - Capacitance-only extraction hides the tank loop's series resistance;
+       0.24 ohm takes the margin at ff_hot below 1.5.
+     - blocks startup_margin
+     - rloop (0.25 ohm) sits in series with the coil and rgate (6 ohm) ahead
+       of M1's gate in every bench; the layout script computes 0.168 and
+       4.63 ohm, so the larger figures stay. The lowest code was resized with
+       them in place (doc/notes/tank-loop-wiring.rst).
+     - startup, osc and top at every corner
+   * - F5
+     - No run checks the start-up margin after the mirror's mismatch.
+     - risks startup_margin
+     - startup with 16 fixed-seed samples at tt.
+     - row startup_mismatch
+   * - F6
+     - After a supply ramp the detector's coupling has not settled, so READY
+       comes early and a dead tank could flag.
+     - blocks wake_amplitude
+     - A transmission gate holds the follower's gate at VTHN in power-down,
+       and the input coupling settles in 0.4 us (doc/notes/detector-range.rst).
+     - ramp (rows ramp_wake_time, ramp_wake_amplitude)
+   * - F7
+     - The PLL pins read 87 mV at ss_cold with IREF 25 % low.
+     - risks function
+     - The buffer tail went from 6.4 to 7.6 mA. The datasheet's range is IREF
+       +/-25 % and coil Q 20 to 45.
+     - top with at = {iref} and at = {rcoil} (rows range_iref_wake,
+       range_iref_pll, range_coil_wake, range_coil_pll)
+   * - P1
+     - Magic extracts one device a finger, and a transient of the extracted
+       blocks took 45 times as long as the schematic.
+     - blocks CI time
+     - layout/merge.tcl flattens each block, extracts it and merges parallel
+       fingers into one device with their widths, junction areas and
+       perimeters summed; signoff checks that it matches the schematic. The
+       extracted top run takes about as long as the schematic one.
+     - pex of the three drawn configurations; every extracted run
+

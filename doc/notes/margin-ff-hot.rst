@@ -20,3 +20,6 @@ CI run).
 
 This is the minimum-power point: the lowest code is the least current, in steps
 of the mirror, that meets 1.8 at the worst corner.
+
+The loop and gate wiring estimates then took this point to 1.50, and the lowest
+code was sized again with them in place (doc/notes/tank-loop-wiring.rst).
