@@ -4,9 +4,9 @@ source [file join [file dirname [info script]] .. meas trim.tcl]
 namespace eval freq {
     variable target 500.0e6
 
-    # The slowest node that moves the carrier is the buffer's input coupling (90 ns), so
-    # the carrier has settled by 400 ns. A 5 us run at tt read the same carrier within
-    # 4 ppm from 0.3 us to its end.
+    # The slowest node that moves the carrier is the buffer's input coupling (60 ns), so
+    # the carrier has settled by 400 ns. A 1.5 us run at ss_cold read the same carrier
+    # within 6 ppm from 0.4 us to its end.
     variable stop 600n       ;# transient length
     variable window 200e-9   ;# carrier taken over the end of the run
     variable lowest 0

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 save v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss)
-tran 25p 1.8u 0 25p
+tran 25p 1.5u 0 25p
 wrdata top.dat v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss)
 .endc
 .end

@@ -15,16 +15,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GP}
 T {2.9 pF coupling, 8x the pair gate} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 0 0 0 {name=RGP L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 0 0 0 {name=RGP L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l3 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l4 sig_type=std_logic lab=LR}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {20 kohm from LR: the input settles in 90 ns after the tail step at EN} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 0 0 {name=RGN L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 kohm from LR: the input settles in 60 ns after the tail step at EN, 75 ns at ss_cold} 200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 0 0 {name=RGN L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l6 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=LR}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {20 kohm} 460 50 0 0 0.2 0.2 {}
+T {10 kohm} 460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CGN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l9 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l10 sig_type=std_logic lab=VSS}

@@ -158,9 +158,9 @@ review of release 0.1, whose long runs the benches now repeat.
      - At tt the carrier settles 0.28 % above the figure freq took at 600 ns,
        outside frequency_centre.
      - blocks frequency_centre
-     - The buffer's input bias went from 100 to 20 kohm, so the input settles
-       in 90 ns after the tail step at EN, and the bank's bias from 250 to 50
-       and 10 kohm for the settling after power-on
+     - The buffer's input bias went from 100 to 10 kohm, so the input settles
+       in 60 to 75 ns after the tail step at EN, and the bank's bias from 250
+       to 50 and 10 kohm for the settling after power-on
        (doc/notes/carrier-settling.rst). freq takes the carrier at 400 to
        600 ns.
      - freq at every corner; top.drift_ppm (row carrier_drift)
@@ -196,10 +196,13 @@ review of release 0.1, whose long runs the benches now repeat.
    * - F7
      - The PLL pins read 87 mV at ss_cold with IREF 25 % low.
      - risks function
-     - The buffer tail went from 6.4 to 7.6 mA. The datasheet's range is IREF
-       +/-25 % and coil Q 20 to 45.
-     - top with at = {iref} and at = {rcoil} (rows range_iref_wake,
-       range_iref_pll, range_coil_wake, range_coil_pll)
+     - The buffer tail went from 6.4 to 7.6 mA. Over IREF +/-25 % and coil Q
+       20 to 45 the macro oscillates and wakes within 1 us, but the pins read
+       82 and 91 mV at ff_hot at the low ends. Three attempts traded that
+       against buffer_oxide at the high end (doc/notes/operating-range.rst);
+       both pin rows stay open.
+     - top with at = {iref} and at = {rcoil} at ff_hot (rows range_iref_wake,
+       range_coil_wake met; range_iref_pll and range_coil_pll pending)
    * - P1
      - Magic extracts one device a finger, and a transient of the extracted
        blocks took 45 times as long as the schematic.

@@ -100,6 +100,31 @@ if {![regexp -line "^\\.subckt $cell (.*)$" $schematic -> ports]} {
     error "merge: no subcircuit $cell in build/cells/$cell.spice"
 }
 
+# A merged device whose four nets are all named in the schematic takes the
+# schematic's instance name, so benches can probe it as on the schematic.
+set names [dict create]
+set schematic_lines {}
+foreach line [split $schematic \n] {
+    if {[string index $line 0] eq "+"} {
+        lset schematic_lines end "[lindex $schematic_lines end] [string range $line 1 end]"
+    } else {
+        lappend schematic_lines $line
+    }
+}
+foreach line $schematic_lines {
+    if {[regexp -nocase {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) } $line -> name drain gate source bulk model]} {
+        set key [list [string tolower $model] [string toupper $gate] [string toupper $bulk] [lsort [string toupper [list $drain $source]]]]
+        dict lappend names $key $name
+    }
+}
+proc device_name {model gate bulk ends default} {
+    set key [list [string tolower $model] [string toupper $gate] [string toupper $bulk] [lsort [string toupper $ends]]]
+    if {[dict exists $::names $key] && [llength [dict get $::names $key]] == 1} {
+        return [lindex [dict get $::names $key] 0]
+    }
+    return $default
+}
+
 set file [open $cell.spice w]
 set index 0
 foreach line $kept {
@@ -123,8 +148,9 @@ foreach line $kept {
                 set pd [dict get $perimeter $drain]
                 set ps [dict get $perimeter $source]
             }
-            puts $file [format "XM%d %s %s %s %s %s ad=%g pd=%g as=%g ps=%g w=%g l=%s nf=%d" \
-                [incr index] $drain $gate $source $bulk $model $ad $pd $as $ps \
+            set name [device_name $model $gate $bulk $ends XF[incr index]]
+            puts $file [format "%s %s %s %s %s %s ad=%g pd=%g as=%g ps=%g w=%g l=%s nf=%d" \
+                $name $drain $gate $source $bulk $model $ad $pd $as $ps \
                 [expr {$width * $count}] $length $count]
         }
         continue

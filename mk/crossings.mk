@@ -1,7 +1,7 @@
 # CROSSINGS
 # Each block's shortest bench at the supply and temperature crossings, outside CI.
 CROSSINGS_OUT := build/crossings
-CROSSINGS_BENCHES := startup osc det top
+CROSSINGS_BENCHES := startup osc det top freq
 
 .PHONY: crossings
 

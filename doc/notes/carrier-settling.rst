@@ -9,9 +9,13 @@ down through the 1.2 pF neutralising capacitor, and GP then returned to LR
 through 100 kohm with a time constant of 0.45 us. The pair's input capacitance
 follows GP's level, and with it the tank.
 
-Fix: GP and GN are biased through 20 kohm, which settles in 90 ns and adds
-about 2 % of loss to the tank. The same run then read the carrier within 4 ppm
-from 0.3 us to 5 us.
+Fix: GP and GN were first biased through 20 kohm, which settles in 90 ns at tt;
+the same run then read the carrier within 4 ppm from 0.3 us to 5 us. At
+ss_cold, where the resistors are higher and the pair's capacitance moves more
+with GP, the top bench still read 139 ppm of drift after READY (top, extracted).
+GP and GN now take 10 kohm: a 1.5 us oscillator run at ss_cold read 110 ppm
+from 0.45 us to its end with 20 kohm and 6 ppm with 10 kohm (osc circuit,
+extracted core, bias and detector).
 
 The supply-ramp bench (benches/ramp.sp: VDD from zero over 500 ns with PD high,
 PD released at 600 ns) found a second slow node. The bank's switch terminals
