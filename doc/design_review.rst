@@ -61,8 +61,11 @@ review of release 0.1, whose long runs the benches now repeat.
        in power-down (EN low). CMPEN rises two cycles after EN, the
        comparator's latch is cleared while CMPEN is low, and the controller
        counts FLAG only after it was seen low once.
-     - top starts with the hold node at 1.6 V (row wake_amplitude); the planted
-       fault detector_clamp removes the clamp and must fail that row
+     - top starts with the hold node at 1.6 V (row wake_amplitude); dead wakes
+       the macro with the coil open from the same stale state (rows
+       dead_tank_ready, dead_tank_timeout). The planted fault that removes the
+       clamp raises READY on the dead tank 251 ns after release; with a live
+       tank it is not seen, because the tank settles before READY can rise
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.

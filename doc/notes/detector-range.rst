@@ -45,3 +45,11 @@ Three faults were met on the way:
   switch, the bleed and the replica and threshold currents now follow EN, so
   the hold node tracks the tank from the enable edge and the stress stays at
   1.67 V or less.
+
+The hold-node clamp was planted out as a fault (tests/faults/detector_clamp.patch).
+With a live coil the wake-up reads the same: the lowest-code tank settles within
+about 150 ns of EN and READY cannot rise before about 250 ns, so a stale hold node
+does not move READY (top with the patch, extracted: settle 0.5 to 3.2 %). With the
+coil open the stale reading raises READY 251 ns after release where the macro
+should time out at 991 ns (dead, extracted, tt). The dead bench now carries that
+case as two rows.
