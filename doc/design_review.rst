@@ -50,7 +50,7 @@ review of release 0.1, whose long runs the benches now repeat.
      - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
        the bank's switch loss, the loop and gate wiring (F4) in place and M1
        in an isolated p-well (body on S). The lowest code draws 1.35 mA and
-       the margin is 1.81 at ff_hot (doc/notes/margin-ff-hot.rst,
+       the margin is 1.79 at ff_hot (doc/notes/margin-ff-hot.rst,
        doc/notes/tank-loop-wiring.rst).
      - startup.margin at every corner (row startup_margin)
    * - R5
@@ -201,7 +201,7 @@ review of release 0.1, whose long runs the benches now repeat.
      - risks function
      - The buffer tail went from 6.4 to 7.6 mA. Over IREF +/-25 % and coil Q
        20 to 45 the macro oscillates and wakes within 1 us, but the pins read
-       82 and 91 mV at ff_hot at the low ends. Three attempts traded that
+       80 and 89 mV at ff_hot at the low ends. Three attempts traded that
        against buffer_oxide at the high end (doc/notes/operating-range.rst);
        both pin rows stay open.
      - top with at = {iref} and at = {rcoil} at ff_hot (rows range_iref_wake,

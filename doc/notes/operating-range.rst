@@ -4,8 +4,9 @@ PLL pins at the low ends of IREF and coil Q
 The datasheet's operating range is IREF 15 to 25 uA and coil Q 20 to 45. Over
 it the macro oscillates and raises READY within 1 us at every corner (top,
 extracted: at most 311 ns). The carrier at the PLL pins does not reach 100 mV
-at both low ends at ff_hot: 81.8 mV with IREF 15 uA and 91.2 mV with a coil of
-Q 20 (top, extracted, buffer as in release 0.1 with a 20 kohm input bias). At
+at both low ends at ff_hot: 80.2 mV with IREF 15 uA and 89.2 mV with a coil of
+Q 20 (top, extracted, CI run; 81.8 and 91.2 mV with the buffer's earlier 20 kohm
+input bias). At
 tt and ss_cold both read 105 mV or more. The rows range_iref_pll and
 range_coil_pll stay open in signoff/pending.
 

@@ -24,5 +24,9 @@ What we did:
 - The stress rows use rloop = 0.1 ohm instead, below the drawn figure, because
   less loss gives a larger amplitude there.
 
-On the extracted core, bias and detector, startup reads 1.81 at ff_hot, 2.35 at
-tt and 2.77 at ss_cold, and 2.28 to 2.38 over 16 mismatch samples at tt.
+On the extracted core, bias and detector, startup read 1.81 at ff_hot, 2.35 at
+tt and 2.77 at ss_cold. The buffer's input bias then went from 20 to 10 kohm
+for settling (doc/notes/carrier-settling.rst), and its loss took the CI run to
+1.79 at ff_hot, 2.33 at tt and 2.78 at ss_cold, and 2.27 to 2.36 over 16
+mismatch samples at tt. The ff_hot figure sits 0.3 % under the 1.8 design
+target; one more diode finger on the lowest code would restore it.

@@ -75,51 +75,80 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet) and come from
-one `signoff run signoff/cinola.toml` of the project as committed, the run that CI
-makes. Typical is tt, 1.8 V, 27 C; the extreme corners are ss_cold (ss, 1.62 V,
--40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch is
-16 fixed-seed samples at tt. The whole-circuit benches (top, top_spin, supply, pd)
-simulate the controller as its kit cells at transistor level.
+The extracted figures come from the CI run of the project as committed (`bash .ci/run`
+on a fresh clone, which ends in `signoff run signoff/cinola.toml`). In that run the
+core, the bias mirror and the detector are their merged extractions with the loop and
+gate wiring estimates in series, and the comparator, the buffer and the controller
+(its kit cells at transistor level) are schematics; signoff labels such a mixed run
+"schematic" in its own tables. The schematic column is one
+`signoff sim signoff/cinola.toml ... --schematic --samples 0` of the same tree, at tt.
+Typical is tt, 1.8 V, 27 C; the extreme corners are ss_cold (ss, 1.62 V, -40 C, res
+and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch is 16
+fixed-seed samples at tt.
 
-| Row | Limit | Typical | Worst corner | Mismatch | Bench |
-|---|---|---|---|---|---|
-| amplitude_lowest_code | >= 100 mV | 440 mV | 386 mV ff_hot | | osc |
-| spin_ratio | -0.50 +/- 0.03 | -0.493 | -0.491 ss_cold | | spin |
-| frequency_spread | +/- 1.75 % | +0.03 % | -0.14 % ff_hot | | freq |
-| frequency_centre | +/- 0.2 % | +0.03 % | | | freq |
-| wake_time | <= 1000 ns | 271 ns | 271 ns ss_cold | | top |
-| wake_amplitude | <= 10 % | 2.8 % | 2.9 % ss_cold | | top |
-| detector_error | <= 10 % | 6.1 % | 7.9 % ff_hot | 5.9 to 7.6 % | det |
-| powerdown_current | <= 5 uA | 0.42 uA | 0.59 uA ff_hot | | pd |
-| supply_current | <= 12 mA | 11.3 mA | | | supply |
-| function_typical | -0.50 +/- 0.03 | -0.494 | | | top_spin |
-| function | >= 100 mV | 124 mV | 114 mV ff_hot | | top |
-| startup_margin | >= 1.5 | 2.41 | 1.84 ff_hot | | startup |
-| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | 0.060 | 0.070 ff_hot | | noise |
-| amplitude_ratio (stretch) | >= 4 | 3.33 | 3.25 ss_cold, missed | | osc |
-| model_spin, model_frequency | <= 3 %, <= 0.3 % | not built | | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | | pending |
+The schematic core no longer carries the drawn tank's wiring (about 2 pF across the
+coil), which the fixed capacitor CF was cut to make room for, so on the schematic the
+trim bank cannot reach 500 MHz at ff_hot (519 MHz at code 63) and the schematic
+figures are given at tt only.
 
-The project's own rows, from the same run:
+| Row | Limit | Schematic tt | Extracted tt | Extracted worst corner | Mismatch (extracted) | Bench |
+|---|---|---|---|---|---|---|
+| amplitude_lowest_code | >= 100 mV | 447 mV | 427 mV | 378 mV ff_hot | | osc |
+| spin_ratio | -0.50 +/- 0.03 | -0.504 | -0.496 | -0.503 ss_cold | | spin |
+| frequency_spread | +/- 1.75 % | -0.07 % | -0.02 % | -0.11 % ff_hot | | freq |
+| frequency_centre | +/- 0.2 % | -0.07 % | -0.02 % | | | freq |
+| wake_time | <= 1000 ns | 251 ns | 251 ns | 271 ns ss_cold | | top |
+| wake_amplitude | <= 10 % | 0.3 % | 0.5 % | 0.8 % ss_cold | | top |
+| detector_error | <= 10 % | 2.1 % | | | 1.7 to 6.3 % | det |
+| powerdown_current | <= 5 uA | 0.42 uA | 0.42 uA | 0.60 uA ff_hot | | pd |
+| supply_current | <= 12 mA | 10.73 mA | 10.72 mA | | | supply |
+| function_typical | -0.50 +/- 0.03 | | -0.496 | | | top_spin |
+| function | >= 100 mV | 152 mV | 148 mV | 125 mV ff_hot | | top |
+| startup_margin | >= 1.5 | 2.26 | 2.33 | 1.79 ff_hot | 2.27 to 2.36 | startup |
+| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | | 0.103 | 0.126 ff_hot | | noise |
+| amplitude_ratio (stretch) | >= 4 | 2.04 | 2.10 | 2.10 tt, missed | | osc |
+| model_spin, model_frequency | <= 3 %, <= 0.3 % | not built | | | | pending |
+| logic_bench, logic_reset, flow rows | | not built | | | | pending |
 
-| Row | Limit | Typical | Worst corner | Mismatch | Bench |
-|---|---|---|---|---|---|
-| trim_switch_oxide | <= 5.0 V | 3.03 V | 3.09 V ff_hot | | osc |
-| trim_switch_junction | >= -0.3 V | -0.27 V | -0.27 V tt | | osc |
-| core_oxide | <= 1.98 V | 1.79 V | 1.79 V tt | | osc |
-| buffer_oxide | <= 1.98 V | 1.46 V | 1.57 V ss_cold | | osc |
-| detector_oxide | <= 1.98 V | 2.22 V | 2.31 V ff_hot, missed, pending | | osc |
-| dead_tank_flag | >= 20 mV | 111 mV | 94 mV ff_hot | 83 mV least | det |
-| live_tank_flag | <= 200 mV | 111 mV | 129 mV ss_cold | 128 mV most | det |
-| detector_headroom | >= 150 mV | 336 mV | 208 mV ss_cold | | det |
-| lr_recovery | <= 10 mV | 1.9 mV | 4.7 mV ss_cold | | top |
+The project's own rows, from the same runs. The stress rows are taken at the highest
+code with a coil of Q 45, IREF 25 % high and 0.1 ohm of loop wiring, and the range
+rows at ff_hot, where the low ends of IREF and coil Q are worst.
 
-At typical the lowest code draws 0.99 mA of tail current (startup.itail_ua at its
-operating point) and gives a tank amplitude of 440 mV; the highest code draws about
-5 mA and gives 1.47 V. The detector reads 78 to 106 mV at zero amplitude over the corners and trips at
-83 to 129 mV of tank amplitude with the 150 mV threshold. The carrier figure at the
-PLL pins is the Fourier component at the carrier, because the buffer limits.
+| Row | Limit | Schematic tt | Extracted tt | Extracted worst corner | Mismatch (extracted) | Bench |
+|---|---|---|---|---|---|---|
+| trim_switch_oxide | <= 5.0 V | 2.99 V | 2.67 V | 2.97 V ff_hot | | osc |
+| trim_switch_junction | >= -0.3 V | -0.24 V | -0.24 V | -0.24 V tt | | osc |
+| core_oxide | <= 1.98 V | 1.74 V | 1.75 V | 1.75 V tt | | osc |
+| buffer_oxide | <= 1.98 V | 1.71 V | 1.75 V | 1.84 V ss_cold | | osc |
+| detector_oxide | <= 1.98 V | 1.66 V | 1.63 V | 1.66 V ff_hot | | osc |
+| dead_tank_flag | >= 20 mV | 134 mV | | | 127 mV least | det |
+| live_tank_flag | <= 200 mV | 134 mV | | | 159 mV most | det |
+| detector_headroom | >= 150 mV | 321 mV | 348 mV | 339 mV ss_cold | | det |
+| lr_recovery | <= 10 mV | 1.0 mV | 2.4 mV | 2.4 mV tt | | top |
+| startup_mismatch | >= 1.5 | | | | 2.27 least | startup |
+| carrier_drift | <= 50 ppm | 10.8 ppm | 7.1 ppm | 20.9 ppm ss_cold | | top |
+| ramp_wake_time | <= 1000 ns | | 251 ns | 291 ns ss_cold | | ramp |
+| ramp_wake_amplitude | <= 10 % | | 0.2 % | 0.6 % ss_cold | | ramp |
+| dead_tank_ready | >= 1000 ns | | never (1180 ns run) | never | | dead |
+| dead_tank_timeout | <= 1050 ns | | 991 ns | 991 ns ss_cold | | dead |
+| range_iref_wake | <= 1000 ns | | | 291 ns ff_hot | | top, IREF 15 uA |
+| range_iref_pll | >= 100 mV | | | 80.2 mV ff_hot, missed, pending | | top, IREF 15 uA |
+| range_coil_wake | <= 1000 ns | | | 351 ns ff_hot | | top, Q 20 |
+| range_coil_pll | >= 100 mV | | | 89.2 mV ff_hot, missed, pending | | top, Q 20 |
+
+At typical the lowest code draws about 1.35 mA of tail current and gives a tank
+amplitude of 427 mV; the highest code draws about 3.0 mA and gives 896 mV. DETP - DETN
+reads 0.68 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 127 to
+159 mV of tank amplitude over the mismatch samples with VTHP 100 mV above VTHN. The
+carrier figure at the PLL pins is the Fourier component at the carrier, because the
+buffer limits. The start-up margin at ff_hot, 1.79, sits 0.3 % under the 1.8 design
+target since the buffer's input bias went to 10 kohm; the row's limit is 1.5.
+
+Over the operating range (IREF 15 to 25 uA, coil Q 20 to 45) the macro oscillates and
+raises READY within 1 us at every corner, and every device stays inside its rating.
+At ff_hot the PLL pins fall short of 100 mV at the two low ends; three attempts and
+why they were dropped are in doc/notes/operating-range.rst. The crossings
+(doc/crossings.rst, written by `make crossings`) meet every row they carry.
 
 ## Layout
 
