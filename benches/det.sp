@@ -40,8 +40,8 @@ ren cmpen_source EN 1k
 * TANK DRIVE
 * 200, 300, 500 and 800 mV and 1.1 V at LG, above the highest-code amplitude at every
 * corner, then a slow ramp from zero for the trip point. The tank impedance takes
-* 13.4 % of the drive. As in a wake-up, the tank is quiet while CMPEN is low and
-* starts when the clamps let go.
+* 13.4 % of the drive. As in a wake-up, the tank is quiet while EN and CMPEN are low
+* and starts when the clamps let go.
 vamplitude amplitude 0 pwl(0 0 190n 0 192n 0.231 340n 0.231 342n 0 360n 0 362n 0.346
 + 510n 0.346 512n 0 530n 0 532n 0.577 680n 0.577 682n 0 700n 0 702n 0.924 850n 0.924 852n 0
 + 870n 0 872n 1.27 1020n 1.27 1022n 0 1080n 0 2080n 0.3)

@@ -27,8 +27,6 @@ RA2 A2 ACODE2 1k
 RA3 A3 ACODE3 1k
 VEN EN0 0 pwl(0 {en0 * vdd} 5n {en0 * vdd} 5.3n {vdd})
 REN EN0 EN 1k
-VCE CE0 0 pwl(0 0 45n 0 45.3n {vdd})
-RCE CE0 CMPEN 1k
 VTN TN0 0 {0.6 * vdd}
 RTN TN0 VTHN 10k
 VTP TP0 0 {0.6 * vdd + threshold}

@@ -9,7 +9,9 @@
 
 * SUPPLY, COIL, DUT
 * VDD rises from zero over 500 ns with PD high and is released 100 ns later, so every
-* node that settles slowly in power-down is still moving at the wake-up.
+* node that settles slowly in power-down is still moving at the wake-up. The digital
+* inputs and references sit at their full levels from the start, above the rising
+* supply, since no pad or ESD diode is modelled.
 VSUP BVDD 0 dc {vdd} pwl(0 0 500n {vdd})
 XCOIL LG LR cinola_coil
 IAC LR LG dc 0 ac 1

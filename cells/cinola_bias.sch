@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=TD0}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {72 diode fingers, 1.35 mA: margin 1.8 at ff_hot with the loop wiring} 200 50 0 0 0.2 0.2 {}
+T {72 diode fingers, 1.35 mA: margin about 1.8 at ff_hot with the loop wiring} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MSA0 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=TM0}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=EN}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 1060 370 0 1 {name=l65 sig_type=std_logic lab=BD}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l66 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {7.6 mA buffer tail: 100 mV a pin at ss_cold with IREF 25 % low} 980 450 0 0 0.2 0.2 {}
+T {7.6 mA buffer tail: over 100 mV a pin at every corner at nominal IREF} 980 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MSBA L=0.15 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 370 0 1 {name=l69 sig_type=std_logic lab=BM}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l70 sig_type=std_logic lab=EN}

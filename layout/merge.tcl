@@ -117,10 +117,16 @@ foreach line $schematic_lines {
         dict lappend names $key $name
     }
 }
+# A name is given once; a device drawn in two groups keeps it on the first only.
+set used {}
 proc device_name {model gate bulk ends default} {
     set key [list [string tolower $model] [string toupper $gate] [string toupper $bulk] [lsort [string toupper $ends]]]
     if {[dict exists $::names $key] && [llength [dict get $::names $key]] == 1} {
-        return [lindex [dict get $::names $key] 0]
+        set name [lindex [dict get $::names $key] 0]
+        if {$name ni $::used} {
+            lappend ::used $name
+            return $name
+        }
     }
     return $default
 }
