@@ -8,12 +8,13 @@ CORNER ?= tt
 
 .PHONY: all cells ctrl test check signoff sim wake clean
 
-all: cells ctrl layout merged
+all: cells ctrl layout merged model
 
 include mk/ctrl.mk
 include mk/meas.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 # SCHEMATIC NETLISTS
 cells: $(CELLS:%=build/cells/%.spice)

@@ -45,22 +45,28 @@ module cinola_ctrl #(
   end
 
   // CLOCK STOP
-  // The gate is a kit cell placed by hand so that synthesis keeps it ahead
-  // of every flop. Its output is held low while PD is high, and again once
-  // READY or TIMEOUT is set, so that no logic toggles beside the carrier
-  // after wake-up. That last clock pulse is cut to the clock-to-output delay
-  // of the result flop plus two gates, about 0.6 ns.
+  // Both gates are kit cells placed by hand so that synthesis keeps them
+  // ahead of every flop. PD forces the static gate low, so nothing toggles
+  // in power-down, not even the clock gate's latch. READY and TIMEOUT stop
+  // the clock through the latch gate, which takes its enable while CLK is
+  // low, so the last pulse is whole and STA times the enable.
+  logic clock_on;
   logic clock;
   logic running;
 
   assign running = !(READY || TIMEOUT);
   assign CLKG    = clock;
 
-  sky130_fd_sc_hd__and3b_1 clock_stop (
+  sky130_fd_sc_hd__and2b_1 clock_stop (
     .A_N(PD),
     .B  (CLK),
-    .C  (running),
-    .X  (clock)
+    .X  (clock_on)
+  );
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK (clock_on),
+    .GATE(running),
+    .GCLK(clock)
   );
 
   // RESET SYNCHRONISER
@@ -86,6 +92,7 @@ module cinola_ctrl #(
   logic [5:0]            cycles;
   logic [HIGH_WIDTH-1:0] highs;
   logic                  armed;
+  logic [1:0]            cmpen_delayed;  // CMPEN through the FLAG synchroniser's latency
   logic                  seed;
   logic                  ready_set;
   logic                  timeout_set;
@@ -104,6 +111,7 @@ module cinola_ctrl #(
       READY   <= 1'b0;
       TIMEOUT <= 1'b0;
       armed   <= 1'b0;
+      cmpen_delayed <= '0;
       cycles  <= '0;
       highs   <= '0;
     end else begin
@@ -116,7 +124,10 @@ module cinola_ctrl #(
         CMPEN <= 1'b1;
 
       // A FLAG left high from an earlier scan is ignored until it drops once.
-      if (CMPEN && !flag_sync)
+      // The first decision taken with CMPEN high reaches flag_sync two edges
+      // after CMPEN, so the zeros left in the synchroniser cannot arm it.
+      cmpen_delayed <= {cmpen_delayed[0], CMPEN};
+      if (cmpen_delayed[1] && !flag_sync)
         armed <= 1'b1;
 
       if (ready_set)
