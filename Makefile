@@ -14,7 +14,10 @@ include mk/ctrl.mk
 include mk/meas.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/logic.mk
+include mk/flow.mk
 include mk/model.mk
+include mk/doc.mk
 
 # SCHEMATIC NETLISTS
 cells: $(CELLS:%=build/cells/%.spice)

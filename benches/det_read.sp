@@ -23,7 +23,8 @@ ren en_source EN 1k
 
 * TANK DRIVE
 * The tank starts as EN rises, as at a wake-up.
-btank tank 0 v = 1.2 + 0.5*u(time - 20.3e-9)*sin(2*3.14159265358979*500e6*time)
+.param drive=0.5
+btank tank 0 v = 1.2 + {drive}*u(time - 20.3e-9)*sin(2*3.14159265358979*500e6*time)
 rtank tank LG 942
 ctank tank LG 10p
 cpad LG 0 0.5p

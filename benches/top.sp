@@ -23,8 +23,8 @@ XTB BVDD LG LR cinola_wake code={code} acode={acode}
 set wr_singlescale
 set wr_vecnames
 set numdgt = 12
-save v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss)
+save v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss) v(xtb.xdut.cmpen) v(xtb.xdut.flag)
 tran 25p 1.2u 0 25p
-wrdata top.dat v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss)
+wrdata top.dat v(lg) v(lr) v(xtb.ready) v(xtb.timeout) v(xtb.xdut.en) v(xtb.xdut.s) v(xtb.xpllp.n2) v(xtb.xplln.n2) v(xtb.xdut.detp) v(xtb.vdd) v(xtb.vss) v(xtb.xdut.cmpen) v(xtb.xdut.flag)
 .endc
 .end

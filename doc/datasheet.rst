@@ -1,0 +1,206 @@
+Cinola datasheet
+================
+
+Cinola is a SKY130 hard macro that makes an off-die sensing coil the inductor of a
+500 MHz Colpitts oscillator. A spin sample near the coil changes its inductance, and
+the carrier moves by minus one half of the relative change, so an off-chip PLL that
+tracks the carrier reads the spin signal. The core runs at the least bias that starts
+it with margin, g_m,min = R C1 C2 omega^2 times the start-up margin, and the
+amplitude code raises the bias current above that. The tank amplitude, and with it
+the RF field B1 at the sample, therefore follows the code.
+
+Between scans the macro is powered down with PD high. When PD falls, the controller
+enables the bias, waits for the oscillation to build up, checks the amplitude with
+the peak detector and comparator, and raises READY. If the tank never oscillates
+(an open coil), TIMEOUT rises 1 us after the release instead.
+
+Typical use:
+
+- Set FTRIM[5:0] once at test, at 27 C and 1.8 V, to the code that puts the carrier
+  nearest 500 MHz, and hold it.
+- Set ACODE[3:0] for the amplitude the sample needs. Code 0 is the lowest power.
+- Release PD with CLK running. Read the carrier at OUTP and OUTN once READY is high.
+- Raise PD between scans. The clock may keep running.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground
+   * - LG, LR
+     - analog
+     - coil terminals (gate side and return)
+   * - IREF
+     - analog in
+     - 20 uA reference current sunk into the pin
+   * - ACODE[3:0]
+     - digital in
+     - amplitude code, 0 (lowest bias) to 15
+   * - FTRIM[5:0]
+     - digital in
+     - frequency trim code, set once at test
+   * - VTHN, VTHP
+     - analog in
+     - detector reference (0.6 VDD) and threshold (VTHN + 100 mV)
+   * - CLK
+     - digital in
+     - 50 MHz controller clock
+   * - PD
+     - digital in
+     - power-down, asynchronous, high in sleep
+   * - OUTP, OUTN
+     - analog out
+     - buffered carrier to the PLL input (AC-coupled 50 ohm load)
+   * - READY
+     - digital out
+     - amplitude settled after wake-up, held until PD
+   * - TIMEOUT
+     - digital out
+     - no oscillation within 50 clock cycles of the PD release
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - IREF
+     - 15
+     - 20
+     - 25
+     - uA
+   * - Coil inductance
+     - 9
+     - 10
+     - 11
+     - nH
+   * - Coil Q at 500 MHz
+     - 20
+     - 30
+     - 45
+     -
+   * - CLK frequency
+     - 45
+     - 50
+     - 55
+     - MHz
+
+Locked rows hold at the typical IREF and coil. The ends of the IREF and coil ranges
+are run as the project's own rows: device stress at IREF 25 % high and Q 45, wake-up
+and PLL swing at IREF 25 % low and Q 20.
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the sign-off run's values (doc/tables/datasheet.tcl).
+Min and max are taken over the corners tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
+(ff, 1.98 V, 125 C) and over each row's own conditions and mismatch samples. Typ is
+the tt value, or the mean of the tt samples. Rows named in the specification's
+limits file are defined there. The figures come from these netlists:
+
+- extracted: cinola_core, cinola_bias and cinola_det are simulated as their Magic
+  extractions (capacitance only) with the tank-loop and gate resistance that the
+  layout script computes added in the benches;
+- schematic: cinola_cmp and cinola_buf, with estimated wire loads;
+- kit cells: the controller, mapped from its RTL to sky130_fd_sc_hd and simulated
+  with the kit's transistor-level cells;
+- model: model_spin and model_frequency come from the Verilog-A model fitted to the
+  extracted core at each corner;
+- RTL and routed netlist: logic_bench, logic_reset and the flow rows.
+
+sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
+
+.. include:: tables/datasheet_values.rst
+
+Notes on the table:
+
+- frequency_noise is an estimate from .noise and the tank formula, because ngspice
+  has no periodic noise analysis. It is a stretch row.
+- amplitude_ratio (a stretch row) is missed. The highest code was bounded so that
+  every device stays within its oxide rating at Q 45 and IREF 25 % high.
+- range_iref_pll and range_coil_pll are missed at ff_hot. Three attempts are
+  recorded in doc/notes/operating-range.rst.
+- Supply pushing of the carrier is given under Curves.
+
+Device stress
+-------------
+
+The stress rows (trim_switch_oxide, trim_switch_junction, core_oxide, buffer_oxide,
+detector_oxide) are judged at the highest code with a coil of Q 45, IREF 25 % high
+and the least loop wiring (0.1 ohm), where the amplitude is largest. The trim
+switches are 5 V devices (nfet_g5v0d10v5, 5.0 V limit); M1, the buffer input pair and
+the detector's peak follower are 1.8 V devices (1.98 V limit).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - cinola_core
+     - 178,950
+     - Magic layout (layout/cinola_core.tcl)
+   * - cinola_bias
+     - 23,310
+     - Magic layout (layout/cinola_bias.tcl)
+   * - cinola_det
+     - 24,300
+     - Magic layout (layout/cinola_det.tcl)
+   * - cinola_ctrl
+     - 578 (cells)
+     - Yosys mapping to sky130_fd_sc_hd (build/ctrl/cinola_ctrl.stat)
+
+cinola_cmp and cinola_buf are not drawn yet.
+
+Verilog-A model
+---------------
+
+model/cinola_core.va is the core as the coil sees it: a one-port across LG and LR
+whose conductance and capacitance both move with the tank amplitude A,
+
+- g(A) = g_small + g_3 A^2 (M1's negative conductance through the C1 C2 divider,
+  taken back up by its third-order term until it meets the coil's loss),
+- c(A) = c_small + c_3 A^2 (CF, C1 in series with C2, M1, the trim bank, pads and
+  loads, with M1's capacitances averaged over the swing).
+
+The model bench (benches/model.tcl) fits it at every corner. An .ac of the extracted
+core and bias at codes 0 and 15 gives g_small and c_small at the carrier, and
+transients at the same codes give the settled amplitude and carrier, from which g_3
+and c_3 follow. Between the two codes the small-signal terms are linear in the bias
+current and the third-order terms follow a power of it. model_frequency compares the
+model's carrier with the transistors' at code 7, which the fit never sees, at trim
+code 32. model_spin steps the spin sample through 41 points over five linewidths
+each side of the B0 resonance at the lowest code, with a Lorentzian dispersion of
+peak 0.02, so the largest eta chi' is 0.005 (a 2.5 MHz peak-to-peak shift), and
+compares the model's delta_f with -(1/2) f eta chi'.
+
+Curves
+------
+
+The plots are made by ``make plots`` (mk/plots.mk, gnuplot) from the runs named in
+each plot's title.

@@ -1,0 +1,36 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root doc tables datasheet.tcl]
+
+set header row,where,value,unit,netlist
+
+test summary-known {least, tt and greatest over the corners} -body {
+    summarise [list $header amp,tt,427.25,mV,schematic amp,ss_cold,437.2,mV,schematic amp,ff_hot,378.3,mV,schematic]
+} -result {{amp mV 378.3 427.25 437.2}}
+
+test summary-either-order {the same figures in the other order} -body {
+    summarise [list $header amp,ff_hot,378.3,mV,schematic amp,ss_cold,437.2,mV,schematic amp,tt,427.25,mV,schematic]
+} -result {{amp mV 378.3 427.25 437.2}}
+
+test summary-samples {tt samples give their mean as typical} -body {
+    summarise [list $header {err,tt sample 1,2.0,%,schematic} {err,tt sample 2,6.0,%,schematic}]
+} -result {{err % 2.0 4.0 6.0}}
+
+test summary-no-tt {a row judged at one other corner has no typical} -body {
+    summarise [list $header {range,ff_hot iref=15u,80.2,mV,schematic}]
+} -result {{range mV 80.2 {} 80.2}}
+
+test summary-garbled {a value that is not a number fails} -body {
+    summarise [list $header amp,tt,lots,mV,schematic]
+} -returnCodes error -match glob -result {line 2 is not*}
+
+test summary-header {a missing header fails} -body {
+    summarise [list amp,tt,1,mV,schematic]
+} -returnCodes error -match glob -result {*do not start with the header*}
+
+test summary-empty {no values fail} -body {
+    summarise [list $header]
+} -returnCodes error -result {no values}
+
+cleanupTests

@@ -150,6 +150,25 @@ At ff_hot the PLL pins fall short of 100 mV at the two low ends; three attempts 
 why they were dropped are in doc/notes/operating-range.rst. The crossings
 (doc/crossings.rst, written by `make crossings`) meet every row they carry.
 
+The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
+the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
+with the pins, operating conditions, areas and main curves.
+
+## Model and controller
+
+model/cinola_core.va is the core as the coil sees it, a describing function whose
+conductance and capacitance both move with the tank amplitude. The model bench
+(benches/model.tcl) fits it at each corner to the extracted core and bias at codes 0
+and 15 and judges its carrier at code 7, then steps the spin sample through a B0
+resonance with it (doc/notes/core-model.rst).
+
+The controller (rtl/cinola_ctrl.sv) stops CLK on PD in one static kit cell and on
+READY or TIMEOUT through the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1), so
+the last pulse is whole and its enable is timed. PD is asynchronous and released
+through two flip-flops. benches/logic.tcl runs the self-checking testbench and the
+reset test in Icarus, and flow/ctrl_flow.tcl runs the kit's stock OpenROAD flow
+(sky130hd) on it, routed, timed at the slow and fast corners with a 5 % derate.
+
 ## Layout
 
 The core, the bias mirror and the detector are drawn in Magic by one script each
@@ -181,8 +200,9 @@ The pictures are made by layout/render.py from the built GDS (`make plots`).
 ## Set-up
 
 The project needs the sign-off command `signoff`, which is installed on the build
-machine, with ngspice, xschem, Magic, netgen, Yosys, tclsh with tcllib and the sky130A
-kit under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off; until the
+machine, with ngspice, xschem, Magic, netgen, Yosys, OpenVAF, Icarus Verilog, OpenROAD
+with the OpenROAD flow scripts under $FLOW_HOME, tclsh with tcllib and the sky130A kit
+under $PDK_ROOT. The datasheet's curves need gnuplot (Debian's gnuplot-nox). Only a run whose last line reads SIGNOFF PASS is signed off; until the
 release is complete the run ends in SIGNOFF OPEN or FAIL and prints the pending rows.
 
 Run the main job, the whole circuit waking from power-down at the lowest code and
@@ -208,10 +228,11 @@ doc/crossings.rst. `bash .ci/run` is what CI runs.
 | cells/ | the five xschem leaf cells |
 | layout/ | the Magic scripts of the three drawn blocks, the merge and the picture scripts |
 | spice/ | the top level and the bench models of the coil and spin sample |
-| rtl/, flow/ | the controller and its mapping to kit cells |
-| benches/ | one ngspice deck per bench, and the freq command bench |
+| rtl/, flow/ | the controller, its mapping to kit cells and its OpenROAD flow |
+| model/ | the Verilog-A model of the core |
+| benches/ | one ngspice deck per bench, the freq and model command benches, and the logic testbenches |
 | meas/ | the measurement scripts the benches use |
 | signoff/ | the macro's sign-off configuration, its locked limits, one configuration for each drawn block and the pending list |
 | crossings/ | the crossing corners' configuration and the table writer |
 | tests/ | tests of the measurement scripts, the table writer and the SPICE writer, test inputs and planted faults |
-| doc/ | the design review table, notes on design failures met, the crossings table and the layout pictures |
+| doc/ | the datasheet and its table writer, the design review table, notes on design failures met, the crossings table, the curves and the layout pictures |
