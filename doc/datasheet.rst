@@ -132,6 +132,16 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
+The table below was generated from the CI run of commit 2da9325, before the model,
+the logic bench and the flow were added. Those rows were run afterwards, one bench at
+a time with signoff sim on the same netlists:
+
+- model_frequency 0.016 % (tt), 0.074 % (ss_cold), 0.079 % (ff_hot), limit 0.3 %;
+- model_spin 1.87 % (tt), 2.11 % (ss_cold), 1.93 % (ff_hot), limit 3 %;
+- logic_reset 0 unknown bits; logic_bench 2 failures, open
+  (doc/notes/controller-arming.rst);
+- flow_slack_slow 0.607 ns, flow_slack_fast 0.145 ns, flow_violations 0.
+
 .. include:: tables/datasheet_values.rst
 
 Notes on the table:
@@ -142,7 +152,10 @@ Notes on the table:
   every device stays within its oxide rating at Q 45 and IREF 25 % high.
 - range_iref_pll and range_coil_pll are missed at ff_hot. Three attempts are
   recorded in doc/notes/operating-range.rst.
-- Supply pushing of the carrier is given under Curves.
+- logic_bench is open: a FLAG left high by an earlier scan is counted
+  (doc/notes/controller-arming.rst).
+- Supply pushing of the carrier measured 19.5 ppm/mV on the schematic of release 0.1;
+  it has not been measured again on the extracted blocks.
 
 Device stress
 -------------
@@ -202,5 +215,7 @@ compares the model's delta_f with -(1/2) f eta chi'.
 Curves
 ------
 
-The plots are made by ``make plots`` (mk/plots.mk, gnuplot) from the runs named in
-each plot's title.
+The curves (wake-up waveform, amplitude against ACODE, carrier against temperature
+and supply, the spin sweep from the model, the detector's reading with its mismatch
+spread) are not drawn yet. The model bench already writes model_codes.dat,
+model_transistor.dat and model_sweep.dat in its run folder for them.

@@ -216,3 +216,23 @@ review of release 0.1, whose long runs the benches now repeat.
        extracted top run takes about as long as the schematic one.
      - pex of the three drawn configurations; every extracted run
 
+   * - P4
+     - A model whose capacitances come from .ac alone sits at the small-signal
+       resonance, above the large-signal carrier, and one fitted at the judged
+       code passes by construction.
+     - blocks model_frequency
+     - The model's conductance and capacitance both move with the amplitude,
+       fitted from an .ac and transients at codes 0 and 15, and its carrier is
+       judged at code 7 (doc/notes/core-model.rst).
+     - model at every corner (rows model_frequency, model_spin); fault
+       bias_base_leg
+   * - P5
+     - The and3b clock stop gave a gating check on PD with negative hold
+       slack, no timed path through READY and TIMEOUT, and a runt last pulse.
+     - blocks flow_slack_slow, flow_slack_fast
+     - PD stops CLK in a static and2b cell and READY or TIMEOUT through the
+       kit's latch clock gate (dlclkp), so the last pulse is whole and STA
+       times the enable. PD is asynchronous in the SDC and its release is
+       a case of the logic bench.
+     - flow (rows flow_slack_slow, flow_slack_fast, flow_violations); logic
+       (row logic_bench); pd and top at every corner with the new gate netlist

@@ -19,10 +19,9 @@ set_output_delay -clock CLK -max [expr {0.3 * $period}] $outputs
 set_output_delay -clock CLK -min 0.0 $outputs
 
 # POWER-DOWN
-# PD is asynchronous. It resets the flops and stops the clock in clock_stop,
-# and its release passes a two-flop synchroniser whose first edge may be a
-# runt, so the recovery, removal and gating checks from PD are replaced by a
-# bound of one period.
+# PD resets the flops and stops the clock in clock_stop. Its release passes a
+# two-flop synchroniser whose first edge may be a runt, so no recovery, removal
+# or gating check applies to it, and a bound of one period takes their place.
 set_max_delay $period -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
 

@@ -55,12 +55,14 @@ proc run_flow {run} {
     set make [list make -f [file join $env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow ctrl_config.mk] WORK_HOME=$work NUM_CORES=1]
 
-    if {[catch {exec {*}$make [file join $run $::stage 6_report.log] >& [file join $run flow.log]}]} {
-        error "the flow failed, see [file join $run flow.log]"
+    set log [file join $run flow.log]
+    if {[catch {exec {*}$make [file join $run $::stage 6_report.log] >& $log}]} {
+        set tail [lrange [split [string trim [report_text $log]] \n] end-19 end]
+        error "the flow failed, see $log\n[join $tail \n]"
     }
 
     set settings {}
-    foreach line [split [exec {*}$make -s print-SDC_FILE print-SLOW_LIB_FILES print-FAST_LIB_FILES] \n] {
+    foreach line [split [exec {*}$make -s print-SDC_FILE print-SLOW_LIB_FILES print-FAST_LIB_FILES 2>@1] \n] {
         if {[regexp {^(\w+): (.+)$} $line -> name value]} {
             dict set settings $name $value
         }

@@ -92,7 +92,6 @@ module cinola_ctrl #(
   logic [5:0]            cycles;
   logic [HIGH_WIDTH-1:0] highs;
   logic                  armed;
-  logic [1:0]            cmpen_delayed;  // CMPEN through the FLAG synchroniser's latency
   logic                  seed;
   logic                  ready_set;
   logic                  timeout_set;
@@ -111,7 +110,6 @@ module cinola_ctrl #(
       READY   <= 1'b0;
       TIMEOUT <= 1'b0;
       armed   <= 1'b0;
-      cmpen_delayed <= '0;
       cycles  <= '0;
       highs   <= '0;
     end else begin
@@ -124,10 +122,7 @@ module cinola_ctrl #(
         CMPEN <= 1'b1;
 
       // A FLAG left high from an earlier scan is ignored until it drops once.
-      // The first decision taken with CMPEN high reaches flag_sync two edges
-      // after CMPEN, so the zeros left in the synchroniser cannot arm it.
-      cmpen_delayed <= {cmpen_delayed[0], CMPEN};
-      if (cmpen_delayed[1] && !flag_sync)
+      if (CMPEN && !flag_sync)
         armed <= 1'b1;
 
       if (ready_set)

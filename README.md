@@ -167,7 +167,9 @@ READY or TIMEOUT through the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1),
 the last pulse is whole and its enable is timed. PD is asynchronous and released
 through two flip-flops. benches/logic.tcl runs the self-checking testbench and the
 reset test in Icarus, and flow/ctrl_flow.tcl runs the kit's stock OpenROAD flow
-(sky130hd) on it, routed, timed at the slow and fast corners with a 5 % derate.
+(sky130hd) on it, routed, timed at the slow and fast corners with a 5 % derate. The
+logic bench still finds two failures: a FLAG left high by an earlier scan is counted
+(doc/notes/controller-arming.rst), so logic_bench stays open.
 
 ## Layout
 
