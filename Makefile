@@ -18,6 +18,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/doc.mk
+include mk/plots.mk
 
 # SCHEMATIC NETLISTS
 cells: $(CELLS:%=build/cells/%.spice)

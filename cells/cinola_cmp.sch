@@ -108,33 +108,33 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l73 sig_type=std_logic lab=OT}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l74 sig_type=std_logic lab=EVB}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 900 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l77 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 380 900 0 1 {name=l78 sig_type=std_logic lab=OT}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 900 0 0 {name=MP4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l77 sig_type=std_logic lab=CLRB}
+C {devices/lab_pin.sym} 380 900 0 1 {name=l78 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 780 900 0 1 {name=l82 sig_type=std_logic lab=OT}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=CLRB}
+C {devices/lab_pin.sym} 780 900 0 1 {name=l82 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=MPA5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l85 sig_type=std_logic lab=P5}
-C {devices/lab_pin.sym} 1180 900 0 1 {name=l86 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 1180 900 0 1 {name=l86 sig_type=std_logic lab=OT}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 900 0 0 {name=MPB5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 930 0 0 {name=l89 sig_type=std_logic lab=CLRB}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l89 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1580 900 0 1 {name=l90 sig_type=std_logic lab=CMPENB}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=l91 sig_type=std_logic lab=P5}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNA5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l93 sig_type=std_logic lab=CLRB}
-C {devices/lab_pin.sym} 1980 900 0 1 {name=l94 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l93 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 1980 900 0 1 {name=l94 sig_type=std_logic lab=OT}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNB5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=CLRB}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l98 sig_type=std_logic lab=CMPENB}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
@@ -207,7 +207,7 @@ T {tail 4 um, hvt: off in power-down} 740 350 0 0 0.2 0.2 {}
 T {cross-coupled PMOS, minimum length for fast regeneration} 1940 350 0 0 0.2 0.2 {}
 T {cross-coupled NMOS, 1 um} 340 650 0 0 0.2 0.2 {}
 T {reset switches: XP, XT, OP, OT to VSS between strobes} 1140 650 0 0 0.2 0.2 {}
-T {SETB = NOT OT} 340 950 0 0 0.2 0.2 {}
-T {CLRB = NOR(OP, CMPENB): FLAG cleared while CMPEN low} 1140 950 0 0 0.2 0.2 {}
+T {CLRB = NOT OP; PMOS 4 um so OP carries the gate load that the NOR puts on OT} 340 950 0 0 0.2 0.2 {}
+T {SETB = NOR(OT, CMPENB): FLAG preset while CMPEN low, so a first decision that cannot resolve reads high} 1140 950 0 0 0.2 0.2 {}
 T {NAND SR latch holds FLAG between strobes} 340 1250 0 0 0.2 0.2 {}
 T {FLAG driver into the controller synchroniser} 1140 1550 0 0 0.2 0.2 {}

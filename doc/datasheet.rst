@@ -10,8 +10,9 @@ amplitude code raises the bias current above that. The tank amplitude, and with 
 the RF field B1 at the sample, therefore follows the code.
 
 Between scans the macro is powered down with PD high. When PD falls, the controller
-enables the bias, waits for the oscillation to build up, checks the amplitude with
-the peak detector and comparator, and raises READY. If the tank never oscillates
+releases the comparator, enables the bias one clock later, waits for the oscillation
+to build up, checks the amplitude with the peak detector and comparator, and raises
+READY. If the tank never oscillates
 (an open coil), TIMEOUT rises 1 us after the release instead.
 
 Typical use:
@@ -152,10 +153,10 @@ Notes on the table:
   every device stays within its oxide rating at Q 45 and IREF 25 % high.
 - range_iref_pll and range_coil_pll are missed at ff_hot. Three attempts are
   recorded in doc/notes/operating-range.rst.
-- logic_bench is open: a FLAG left high by an earlier scan is counted
-  (doc/notes/controller-arming.rst).
-- Supply pushing of the carrier measured 19.5 ppm/mV on the schematic of release 0.1;
-  it has not been measured again on the extracted blocks.
+- Supply pushing of the carrier is 2.43 ppm/mV at tt, 27 C, the lowest code and
+  trim code 24, from 1.62 to 1.98 V (carrier curve below, transistor level with the
+  drawn blocks extracted). The schematic of release 0.1 gave 19.5 ppm/mV on a
+  different bench; we have not traced the difference.
 
 Device stress
 -------------
@@ -215,7 +216,30 @@ compares the model's delta_f with -(1/2) f eta chi'.
 Curves
 ------
 
-The curves (wake-up waveform, amplitude against ACODE, carrier against temperature
-and supply, the spin sweep from the model, the detector's reading with its mismatch
-spread) are not drawn yet. The model bench already writes model_codes.dat,
-model_transistor.dat and model_sweep.dat in its run folder for them.
+The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot. Each comes from
+its own signoff sim run under build/plots, and the numbers behind it are written to
+build/plots/data.
+
+- doc/curve_wakeup.png: ``signoff sim signoff/cinola.toml top --corner tt --at
+  iref=20u --at rcoil=1.047``, transistor level with cinola_core, cinola_bias and
+  cinola_det extracted, cinola_cmp and cinola_buf schematic and the controller in
+  kit cells. The hold node starts at its highest-code reading.
+- doc/curve_carrier.png: ``signoff sim signoff/cinola.toml freq --corner tt`` finds
+  the trim code, and doc/plots/carrier.tcl reruns the bench's deck at that code
+  over temperature at 1.8 V and over supply at 27 C, with the same netlists.
+- doc/curve_detector.png: ``signoff sim signoff/cinola_det.toml det_read --corner
+  tt --samples 16`` at eight drive amplitudes, the extracted detector alone.
+- doc/curve_amplitude_code.png and doc/curve_spin_sweep.png: ``signoff sim
+  signoff/cinola.toml model --corner tt,ss_cold,ff_hot``. The lines are the
+  Verilog-A model, and the rings are the bench's transistor runs at ACODE 0, 7
+  and 15.
+
+.. image:: curve_wakeup.png
+
+.. image:: curve_amplitude_code.png
+
+.. image:: curve_carrier.png
+
+.. image:: curve_spin_sweep.png
+
+.. image:: curve_detector.png

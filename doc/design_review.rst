@@ -58,14 +58,17 @@ review of release 0.1, whose long runs the benches now repeat.
        READY while the tank is still small.
      - blocks wake_amplitude
      - The detector clamps the hold node to VSS and opens the follower's drain
-       in power-down (EN low). CMPEN rises two cycles after EN, the
-       comparator's latch is cleared while CMPEN is low, and the controller
-       counts FLAG only after it was seen low once.
+       in power-down (EN low). CMPEN rises one edge before EN, so the first
+       decision reads the clamped node, the comparator's latch is preset
+       while CMPEN is low, and the controller counts FLAG only after a low
+       decision (P6).
      - top starts with the hold node at 1.6 V (row wake_amplitude); dead wakes
        the macro with the coil open from the same stale state (rows
        dead_tank_ready, dead_tank_timeout). The planted fault that removes the
-       clamp raises READY on the dead tank 251 ns after release; with a live
-       tank it is not seen, because the tank settles before READY can rise
+       clamp raises READY on the dead tank (row dead_tank_ready). With a
+       live tank the stale node cannot resolve at the first decision, FLAG
+       stays preset and READY never rises (top at tt, 1.2 us run; row
+       wake_amplitude).
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.
@@ -236,3 +239,18 @@ review of release 0.1, whose long runs the benches now repeat.
        a case of the logic bench.
      - flow (rows flow_slack_slow, flow_slack_fast, flow_violations); logic
        (row logic_bench); pd and top at every corner with the new gate netlist
+   * - P6
+     - With CMPEN two cycles after EN, the lowest-code tank at tt is past the
+       threshold before the first strobe (kicked to 19 mV, growing by e in
+       12.6 ns), so a controller that waits for a low decision never arms,
+       and one that arms on the synchroniser's zeros counts a stale hold node.
+     - blocks wake_time, logic_bench, fault detector_clamp
+     - CMPEN rises one edge before EN, so the first decision reads the
+       clamped hold node before the tank starts. A two-stage copy of CMPEN
+       marks the synchronised samples that are decisions, and only a low one
+       arms the count. The comparator's latch is preset while CMPEN is low,
+       so a first decision that cannot resolve (a stale node near 1.6 V
+       against DETT floating at 1.28 V) reads high
+       (doc/notes/controller-arming.rst).
+     - logic (row logic_bench, with tanks as fast as top showed); top at
+       every corner; faults detector_clamp and ctrl_sync

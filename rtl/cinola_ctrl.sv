@@ -80,13 +80,26 @@ module cinola_ctrl #(
     if (PD) {release_meta, run} <= '0;
     else    {release_meta, run} <= {!PD, release_meta};
 
+  // COMPARATOR ENABLE
+  // CMPEN rises with the second synchroniser stage, one edge before EN, so
+  // the comparator's first decision falls while EN is still low: the hold
+  // node is clamped and the tank has not started, so a working detector
+  // decides low there at every code and corner, however fast the tank then
+  // grows. A hold node left high reads high there instead.
+  assign CMPEN = run;
+
   // FLAG SYNCHRONISER
+  // decided follows CMPEN through two stages of its own, so it is high
+  // exactly when flag_sync holds a decision taken with CMPEN high, not the
+  // latch's cleared state or the synchroniser's reset zeros.
   logic flag_meta;
   logic flag_sync;
+  logic cmpen_meta;
+  logic decided;
 
   always_ff @(posedge clock or posedge PD)
-    if (PD) {flag_meta, flag_sync} <= '0;
-    else    {flag_meta, flag_sync} <= {FLAG, flag_meta};
+    if (PD) {flag_meta, flag_sync, cmpen_meta, decided} <= '0;
+    else    {flag_meta, flag_sync, cmpen_meta, decided} <= {FLAG, flag_meta, CMPEN, cmpen_meta};
 
   // SEQUENCE
   logic [5:0]            cycles;
@@ -106,7 +119,6 @@ module cinola_ctrl #(
   always_ff @(posedge clock or posedge PD)
     if (PD) begin
       EN      <= 1'b0;
-      CMPEN   <= 1'b0;
       READY   <= 1'b0;
       TIMEOUT <= 1'b0;
       armed   <= 1'b0;
@@ -117,12 +129,9 @@ module cinola_ctrl #(
       cycles <= {cycles[4:0], cycles[5] ^ cycles[4] ^ seed};
       highs  <= flag_sync ? {highs[HIGH_WIDTH-2:0], !highs[HIGH_WIDTH-1]} : '0;
 
-      // cycles[1] first rises two edges after EN
-      if (cycles[1])
-        CMPEN <= 1'b1;
-
-      // A FLAG left high from an earlier scan is ignored until it drops once.
-      if (CMPEN && !flag_sync)
+      // A FLAG left high from an earlier scan is ignored until the
+      // comparator has decided low once.
+      if (decided && !flag_sync)
         armed <= 1'b1;
 
       if (ready_set)

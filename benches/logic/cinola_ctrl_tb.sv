@@ -66,14 +66,15 @@ module cinola_ctrl_tb;
   end
 
   // COMPARATOR
-  // Each falling edge of CLKG with CMPEN high is one decision. A hold node
-  // left high by an earlier scan reads high for the first stale_decisions,
-  // and noise trips the decisions marked in burst.
+  // Each falling edge of CLKG with CMPEN high is one decision. The latch is
+  // preset while CMPEN is low, as in cinola_cmp. A hold node left high by an
+  // earlier scan reads high for the first stale_decisions, and noise trips
+  // the decisions marked in burst.
   real threshold_mv = 140.0;
   int  stale_decisions = 0;
   bit  burst [0:DEPTH-1];
   int  decisions = 0;
-  logic decision = 1'b0;
+  logic decision = 1'b1;
   logic decided  = 1'b0;    // FLAG holds a decision taken with CMPEN high
   logic glitch   = 1'b0;    // narrow pulses added on the FLAG wire
 
@@ -81,7 +82,7 @@ module cinola_ctrl_tb;
 
   always @(negedge CLKG or negedge CMPEN)
     if (CMPEN !== 1'b1) begin
-      decision  <= 1'b0;
+      decision  <= 1'b1;
       decided   <= 1'b0;
       decisions = 0;
     end else begin
@@ -187,9 +188,9 @@ module cinola_ctrl_tb;
     end
 
     #0.1;
-    if ({EN, CMPEN, READY, TIMEOUT} !== {k >= 3, k >= 5, model_ready, model_timeout})
+    if ({EN, CMPEN, READY, TIMEOUT} !== {k >= 3, k >= 2, model_ready, model_timeout})
       fail($sformatf("after CLKG edge %0d EN CMPEN READY TIMEOUT = %b%b%b%b, expected %b%b%b%b",
-                     k, EN, CMPEN, READY, TIMEOUT, k >= 3, k >= 5, model_ready, model_timeout));
+                     k, EN, CMPEN, READY, TIMEOUT, k >= 3, k >= 2, model_ready, model_timeout));
   end
 
   // Every CLKG pulse must be as wide as the CLK pulse that made it. A runt
@@ -242,6 +243,7 @@ module cinola_ctrl_tb;
     period_ns       = period;
     final_mv        = final_amplitude;
     growth_ns       = growth;
+    kick_mv         = 1.0;
     stale_decisions = 0;
     for (int i = 0; i < DEPTH; i++)
       burst[i] = 1'b0;
@@ -314,8 +316,8 @@ module cinola_ctrl_tb;
       if (!armed_at_ready)
         fail("READY before FLAG was seen low after CMPEN");
     end
-    if (en_edge != 3 || cmpen_edge != 5)
-      fail($sformatf("EN at CLKG edge %0d and CMPEN at %0d, expected 3 and 5", en_edge, cmpen_edge));
+    if (en_edge != 3 || cmpen_edge != 2)
+      fail($sformatf("EN at CLKG edge %0d and CMPEN at %0d, expected 3 and 2", en_edge, cmpen_edge));
   endtask
 
   task automatic expect_timeout;
@@ -346,6 +348,29 @@ module cinola_ctrl_tb;
     expect_ready();
     if (ready_ns > lowest_ready_ns)
       fail($sformatf("READY at %0.1f ns, later than the lowest code's %0.1f ns", ready_ns, lowest_ready_ns));
+    end_case();
+  endtask
+
+  // Tanks that pass the threshold within a few cycles of EN. The whole-circuit
+  // top bench at tt showed the lowest code's tank kicked to 19 mV by EN and
+  // growing by e in 12.6 ns, past the threshold 30 ns after EN, before a
+  // decision taken two cycles after EN; the highest code grows several times
+  // faster. The comparator must still have decided low once.
+  task automatic fast_lowest;
+    begin_case("fast_lowest", 20.0, 460.0, 10.0);
+    kick_mv = 20.0;
+    release_pd(1'b0);
+    await_result();
+    expect_ready();
+    end_case();
+  endtask
+
+  task automatic fast_highest;
+    begin_case("fast_highest", 20.0, 1450.0, 1.5);
+    kick_mv = 50.0;
+    release_pd(1'b0);
+    await_result();
+    expect_ready();
     end_case();
   endtask
 
@@ -398,14 +423,16 @@ module cinola_ctrl_tb;
     release_pd(1'b0);
     await_result();
     expect_ready();
-    if (first_armed_edge <= HIGH_SAMPLES + 7)
+    // decision j falls after CLKG edge cmpen_edge + j - 1 and reaches the
+    // model two edges after it is sampled
+    if (first_armed_edge <= cmpen_edge + stale_decisions + 2)
       fail($sformatf("model armed at CLKG edge %0d, inside the stale reading", first_armed_edge));
     if (ready_edge < first_armed_edge + HIGH_SAMPLES)
       fail($sformatf("READY at CLKG edge %0d, armed at %0d", ready_edge, first_armed_edge));
     end_case();
   endtask
 
-  // PD between EN and CMPEN while CLK is high, then again with some highs counted.
+  // PD at EN while CLK is high, then again with some highs counted.
   task automatic pd_restart;
     int cycles;
     begin_case("pd_restart", 20.0, 427.0, 25.0);
@@ -460,6 +487,8 @@ module cinola_ctrl_tb;
     #1 PD = 1'b1;
     wake_lowest();
     wake_highest();
+    fast_lowest();
+    fast_highest();
     dead_tank();
     flag_glitches();
     stale_dead();

@@ -1,23 +1,77 @@
 Controller arming on a stale FLAG
 =================================
 
-The controller counts FLAG highs only after it has seen FLAG low once after CMPEN.
-The logic bench (benches/logic.tcl) has two cases in which the comparator keeps
-deciding high from its first strobe, because the detector's hold node was left high
-by an earlier scan: one with a dead tank and one with a live tank. Both fail. The
-controller arms on the first clock edge after CMPEN, because the FLAG synchroniser
-still holds its reset zeros, and READY rises at clock edge 13 in place of TIMEOUT at
-edge 50 (dead tank) or READY near edge 26 (live tank). logic_bench reads 2 failures.
+The controller counts FLAG highs only after the comparator has decided low once.
+A hold node left high by an earlier scan reads high at every decision until it
+drops, so a controller that arms on anything other than a real low decision can raise
+READY on a stale reading, even with a dead tank.
 
-Tried: CMPEN passed through two more flops so that the controller arms only on a
-decision that has come through the synchroniser. The logic bench then passed (0
-failures), but in the whole-circuit top bench at tt, whose hold node starts at its
-highest-code reading, FLAG never read low once the tank had built up, so READY never
-rose (wake_time 1180 ns, the end of the run; the CI run of commit 16cc4e4). The
-change was taken back, and logic_bench stays open.
+Failure
+-------
 
-The hold node's clamp, not the controller, is what clears a stale reading in the
-macro: the detector clamps it while EN is low. A fix in the controller must still
-arm when the tank has already passed the threshold by the first real decision, for
-example by arming on a low decision or on a count of strobes after CMPEN, and must
-be run in the top bench at every corner as well as in the logic bench.
+With CMPEN two cycles after EN, the controller armed on the first clock edge after
+CMPEN, because the FLAG synchroniser still held its reset zeros (or the latch's
+cleared state). The logic bench (benches/logic.tcl) has two cases in which the
+comparator keeps deciding high from its first strobe, one with a dead tank and one
+with a live tank. Both failed: READY rose at clock edge 13 in place of TIMEOUT at
+edge 50 (dead tank) or READY near edge 26 (live tank). logic_bench read 2 failures.
+
+First attempt: CMPEN passed through two more flops, so that the controller armed only
+on a decision that had come through the synchroniser. The logic bench passed, but in
+the whole-circuit top bench at tt FLAG never read low, so READY never rose (wake_time
+1180 ns, the end of the run; the CI run of commit 16cc4e4). The top bench at tt shows
+why. EN kicks the lowest-code tank to 19 mV and it grows by e in about 12.6 ns, so it
+passes the threshold about 30 ns after EN, before the first strobe two cycles after
+EN. The highest code grows several times faster still. The logic bench's tanks grew
+from 1 mV by e in 12 to 25 ns, which hid this.
+
+Fix
+---
+
+CMPEN now rises with the second stage of the reset synchroniser, one clock edge
+before EN. The comparator's first decision therefore falls while EN is still low,
+with the hold node clamped to VSS and the tank not started, and a working detector
+decides low there at every code and corner however fast the tank then grows. A hold
+node left high reads high at that decision, and the controller waits for a low one. A
+two-stage copy of CMPEN beside the FLAG synchroniser marks the samples that hold a
+decision taken with CMPEN high, and only those can arm the count. EN keeps its place
+at the third edge after release, so the wake-up time is unchanged.
+
+A first decision that cannot resolve must not count as low. With EN low the
+threshold follower carries no current and DETT floats up to about 1.28 V (top at tt).
+A clamped hold node (0 V) against it resolves low within 1 ns, but a stale node at
+1.6 V leaves both input devices of the PMOS pair nearly off, so the latch does not
+resolve in the half period. With the latch cleared while CMPEN was low, that
+unresolved decision read as low and armed the count: with the clamp left out of the
+detector (the detector_clamp patch), READY rose at 210.8 ns in place of 250.8 ns at
+tt, 40 ns early. The comparator's latch is therefore preset while CMPEN is low
+(SETB = NOR(OT, CMPENB), CLRB = NOT OP), so only a resolved low decision clears
+FLAG, and an unresolved one reads high. A stale node between the zero-amplitude
+level and DETT's floating level (about 0.3 to 1.2 V) still reads low at the first
+decision; the clamp, not the controller, is what keeps the hold node clear.
+
+With the preset latch, arming on any low sample once CMPEN is high behaves like
+arming on the marked decisions in every case of the logic bench, because the
+synchroniser holds the preset high by the time CMPEN rises. The marked decisions
+are kept, so the arming does not rest on that timing.
+
+The preset first loaded the comparator's outputs unequally (the NOR's 4 um PMOS on OT
+against the inverter's 2 um on OP), which moved the trip so that top at tt raised
+READY one cycle later, at 270.8 ns. The inverter's PMOS is now 4 um as well. With it
+the detector bench at tt trips FLAG at 137.8 to 174.8 mV of tank amplitude over 16
+samples, where the committed comparator gave 158.9 to 190.7 mV against the 200 mV
+limit of live_tank_flag.
+
+The logic bench now expects CMPEN at the second and EN at the third clock edge, and
+its comparator model is preset while CMPEN is low. It has two more cases with tanks
+as fast as the top bench showed: the lowest code kicked to 20 mV and growing by e in
+10 ns, and the highest code kicked to 50 mV and growing by e in 1.5 ns. It reads 0
+failures over HIGH_SAMPLES 4 to 8.
+
+Runs with the final circuit (one `signoff sim` each, transistor level, hold node
+starting at 1.6 V):
+
+- top at tt: the first three decisions read low (the first with EN low), FLAG first
+  reads high 102.7 ns after release and READY rises at 250.8 ns (settle 0.55 %);
+- top at tt with the detector_clamp patch: FLAG never drops and READY never rises in
+  the 1.2 us run, so wake_amplitude fails.

@@ -40,12 +40,15 @@ high.
 In power-down (PD high) one kit cell holds the controller's clock low, every bias
 branch is open, only the VCM divider (about 0.5 uA) holds LR, the detector's hold node
 is clamped to VSS and its input gate is held at VTHN. Releasing PD passes a two-flop
-synchroniser. EN then switches on the tail, the buffer, the stiff VCM leg and the
-detector, whose hold node follows the tank from the enable edge. The enable edge is the
-only start-up kick. CMPEN follows two cycles later and releases the comparator. The
-controller counts FLAG only after it has seen it low once, and raises READY after six
-consecutive high samples, or TIMEOUT after 50 cycles. After READY or TIMEOUT the clock
-stops again, so no logic toggles beside the carrier while the PLL measures it.
+synchroniser. CMPEN rises first and releases the comparator, whose first decision
+falls while the hold node is still clamped. The comparator's latch is preset while
+CMPEN is low, so FLAG drops only on a decision that resolves low. One edge later EN
+switches on the tail, the buffer, the stiff VCM leg and the detector, whose hold node
+follows the tank from the enable edge. The enable edge is the only start-up kick. The
+controller counts FLAG only after the comparator has decided low once, and raises
+READY after six consecutive high samples, or TIMEOUT after 50 cycles. After READY or
+TIMEOUT the clock stops again, so no logic toggles beside the carrier while the PLL
+measures it.
 
 The detector sees the tank through a capacitive divider of 0.75 (LG to the follower's
 gate, gate to LR), so its peak follower stays inside 1.98 V at the largest amplitude.
@@ -167,9 +170,10 @@ READY or TIMEOUT through the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1),
 the last pulse is whole and its enable is timed. PD is asynchronous and released
 through two flip-flops. benches/logic.tcl runs the self-checking testbench and the
 reset test in Icarus, and flow/ctrl_flow.tcl runs the kit's stock OpenROAD flow
-(sky130hd) on it, routed, timed at the slow and fast corners with a 5 % derate. The
-logic bench still finds two failures: a FLAG left high by an earlier scan is counted
-(doc/notes/controller-arming.rst), so logic_bench stays open.
+(sky130hd) on it, routed, timed at the slow and fast corners with a 5 % derate.
+CMPEN rises one clock edge before EN, so the comparator's first decision reads the
+clamped hold node before the tank starts, and only a low decision arms the FLAG count
+(doc/notes/controller-arming.rst).
 
 ## Layout
 
@@ -204,8 +208,9 @@ The pictures are made by layout/render.py from the built GDS (`make plots`).
 The project needs the sign-off command `signoff`, which is installed on the build
 machine, with ngspice, xschem, Magic, netgen, Yosys, OpenVAF, Icarus Verilog, OpenROAD
 with the OpenROAD flow scripts under $FLOW_HOME, tclsh with tcllib and the sky130A kit
-under $PDK_ROOT. The datasheet's curves need gnuplot (Debian's gnuplot-nox). Only a run whose last line reads SIGNOFF PASS is signed off; until the
-release is complete the run ends in SIGNOFF OPEN or FAIL and prints the pending rows.
+under $PDK_ROOT. The datasheet's curves need gnuplot (Debian's gnuplot-nox), which CI
+does not install, because it only tests the curves' data extraction. Only a run whose
+last line reads SIGNOFF PASS is signed off; until the release is complete the run ends in SIGNOFF OPEN or FAIL and prints the pending rows.
 
 Run the main job, the whole circuit waking from power-down at the lowest code and
 showing the spin step at the PLL input:
@@ -219,8 +224,9 @@ configuration in signoff/):
 
 `make sim BENCH=osc CORNER=ff_hot` runs one bench at one corner while designing.
 `make layout` draws the core, bias mirror and detector with Magic, `make merged` writes
-their merged extractions (layout/merge.tcl), `make plots` renders the layout pictures
-and `make crossings` runs the crossing corners outside CI and writes
+their merged extractions (layout/merge.tcl), `make plots` renders the layout pictures,
+`make curves` runs the benches behind the datasheet's curves and draws them with
+gnuplot, and `make crossings` runs the crossing corners outside CI and writes
 doc/crossings.rst. `bash .ci/run` is what CI runs.
 
 ## Layout of the repository
