@@ -33,10 +33,16 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 test:
 	$(TCLSH) tests/run.tcl
 
+# signoff gives each planted fault an equal share of -j and runs that fault's
+# corners within that share, so the six faults need 18 for each to run its
+# three corners at once. Every ngspice run is one thread; beyond the core count
+# the runs share the cores.
+SIGNOFF_JOBS ?= 18
+
 signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # what CI runs: the project tests, then the sign-off of every configuration

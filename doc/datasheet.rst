@@ -133,15 +133,9 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit 2da9325, before the model,
-the logic bench and the flow were added. Those rows were run afterwards, one bench at
-a time with signoff sim on the same netlists:
-
-- model_frequency 0.016 % (tt), 0.074 % (ss_cold), 0.079 % (ff_hot), limit 0.3 %;
-- model_spin 1.87 % (tt), 2.11 % (ss_cold), 1.93 % (ff_hot), limit 3 %;
-- logic_reset 0 unknown bits; logic_bench 2 failures, open
-  (doc/notes/controller-arming.rst);
-- flow_slack_slow 0.607 ns, flow_slack_fast 0.145 ns, flow_violations 0.
+The table below was generated from the CI run of commit 49d3ef7 (``bash .ci/run`` on
+a fresh clone, empty HOME). The logic rows come from the RTL in Icarus, the flow rows
+from the routed controller, and the model rows from the Verilog-A model.
 
 .. include:: tables/datasheet_values.rst
 
@@ -151,8 +145,11 @@ Notes on the table:
   has no periodic noise analysis. It is a stretch row.
 - amplitude_ratio (a stretch row) is missed. The highest code was bounded so that
   every device stays within its oxide rating at Q 45 and IREF 25 % high.
-- range_iref_pll and range_coil_pll are missed at ff_hot. Three attempts are
-  recorded in doc/notes/operating-range.rst.
+- range_iref_pll and range_coil_pll are missed at ff_hot (80.2 and 89.25 mV against
+  100 mV). They are marked out of reach after three recorded attempts
+  (doc/notes/operating-range.rst).
+- dead_tank_flag and live_tank_flag are the same trip amplitude over 16 samples,
+  judged against a floor and a ceiling.
 - Supply pushing of the carrier is 2.43 ppm/mV at tt, 27 C, the lowest code and
   trim code 24, from 1.62 to 1.98 V (carrier curve below, transistor level with the
   drawn blocks extracted). The schematic of release 0.1 gave 19.5 ppm/mV on a
@@ -189,7 +186,8 @@ Area
      - 578 (cells)
      - Yosys mapping to sky130_fd_sc_hd (build/ctrl/cinola_ctrl.stat)
 
-cinola_cmp and cinola_buf are not drawn yet.
+cinola_cmp and cinola_buf are not drawn. Their figures come from their schematics
+with estimated wire loads.
 
 Verilog-A model
 ---------------

@@ -64,11 +64,13 @@ review of release 0.1, whose long runs the benches now repeat.
        decision (P6).
      - top starts with the hold node at 1.6 V (row wake_amplitude); dead wakes
        the macro with the coil open from the same stale state (rows
-       dead_tank_ready, dead_tank_timeout). The planted fault that removes the
-       clamp raises READY on the dead tank (row dead_tank_ready). With a
-       live tank the stale node cannot resolve at the first decision, FLAG
-       stays preset and READY never rises (top at tt, 1.2 us run; row
-       wake_amplitude).
+       dead_tank_ready, dead_tank_timeout). With the planted fault that removes
+       the clamp the stale node cannot resolve at the first decision, FLAG
+       stays preset and READY never rises, so a live tank fails
+       wake_amplitude at every corner (fault detector_clamp). With the coil
+       open the same patch ends in TIMEOUT, which is right, so the entry
+       against dead_tank_ready (detector_clamp_dead) is no longer caught
+       and is listed as a miss in signoff/pending.
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.

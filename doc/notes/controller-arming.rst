@@ -75,3 +75,10 @@ starting at 1.6 V):
   reads high 102.7 ns after release and READY rises at 250.8 ns (settle 0.55 %);
 - top at tt with the detector_clamp patch: FLAG never drops and READY never rises in
   the 1.2 us run, so wake_amplitude fails.
+
+In the CI run of commit 49d3ef7 (extracted core, bias and detector) top woke at
+250.8 ns (tt), 271.5 ns (ss_cold) and 270.7 ns (ff_hot), and the detector_clamp patch
+read 100 % on wake_amplitude at every corner. With the coil open the same patch now
+ends in TIMEOUT, because the stale node never resolves low, so the fault entry against
+dead_tank_ready (detector_clamp_dead) is no longer caught. It stays listed in
+signoff/pending; the design is not made to misbehave on a dead tank to catch it.

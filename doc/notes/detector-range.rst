@@ -52,4 +52,6 @@ about 150 ns of EN and READY cannot rise before about 250 ns, so a stale hold no
 does not move READY (top with the patch, extracted: settle 0.5 to 3.2 %). With the
 coil open the stale reading raises READY 251 ns after release where the macro
 should time out at 991 ns (dead, extracted, tt). The dead bench now carries that
-case as two rows.
+case as two rows. Both findings describe the comparator before its latch was preset
+while CMPEN is low; with the preset the patch fails every live wake-up and times out
+on an open coil (doc/notes/controller-arming.rst).

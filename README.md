@@ -78,13 +78,17 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 
 ## Results
 
-The extracted figures come from the CI run of the project as committed (`bash .ci/run`
-on a fresh clone, which ends in `signoff run signoff/cinola.toml`). In that run the
+The extracted figures come from the CI run of commit 49d3ef7 (`bash .ci/run` on a
+fresh clone, which ends in `signoff run signoff/cinola.toml`); later commits changed
+documents, the sign-off's job count and the order of its rows, no circuit. In that run the
 core, the bias mirror and the detector are their merged extractions with the loop and
 gate wiring estimates in series, and the comparator, the buffer and the controller
 (its kit cells at transistor level) are schematics; signoff labels such a mixed run
 "schematic" in its own tables. The schematic column is one
-`signoff sim signoff/cinola.toml ... --schematic --samples 0` of the same tree, at tt.
+`signoff sim signoff/cinola.toml ... --schematic --samples 0` at tt of the tree before
+the comparator's latch was preset and the controller's arming changed; it was not
+repeated, and rows that turn on the
+comparator or the controller are left empty there.
 Typical is tt, 1.8 V, 27 C; the extreme corners are ss_cold (ss, 1.62 V, -40 C, res
 and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch is 16
 fixed-seed samples at tt.
@@ -100,18 +104,22 @@ figures are given at tt only.
 | spin_ratio | -0.50 +/- 0.03 | -0.504 | -0.496 | -0.503 ss_cold | | spin |
 | frequency_spread | +/- 1.75 % | -0.07 % | -0.02 % | -0.11 % ff_hot | | freq |
 | frequency_centre | +/- 0.2 % | -0.07 % | -0.02 % | | | freq |
-| wake_time | <= 1000 ns | 251 ns | 251 ns | 271 ns ss_cold | | top |
-| wake_amplitude | <= 10 % | 0.3 % | 0.5 % | 0.8 % ss_cold | | top |
+| wake_time | <= 1000 ns | | 251 ns | 271 ns ss_cold | | top |
+| wake_amplitude | <= 10 % | | 0.5 % | 0.8 % ss_cold | | top |
 | detector_error | <= 10 % | 2.1 % | | | 1.7 to 6.3 % | det |
 | powerdown_current | <= 5 uA | 0.42 uA | 0.42 uA | 0.60 uA ff_hot | | pd |
 | supply_current | <= 12 mA | 10.73 mA | 10.72 mA | | | supply |
 | function_typical | -0.50 +/- 0.03 | | -0.496 | | | top_spin |
-| function | >= 100 mV | 152 mV | 148 mV | 125 mV ff_hot | | top |
+| function | >= 100 mV | | 148 mV | 125 mV ff_hot | | top |
 | startup_margin | >= 1.5 | 2.26 | 2.33 | 1.79 ff_hot | 2.27 to 2.36 | startup |
 | frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | | 0.103 | 0.126 ff_hot | | noise |
 | amplitude_ratio (stretch) | >= 4 | 2.04 | 2.10 | 2.10 tt, missed | | osc |
-| model_spin, model_frequency | <= 3 %, <= 0.3 % | not built | | | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | | | pending |
+| model_frequency | <= 0.3 % | | 0.016 % (model) | 0.079 % ff_hot (model) | | model |
+| model_spin | <= 3 % | | 1.87 % (model) | 2.11 % ss_cold (model) | | model |
+| logic_bench | 0 failures | | 0 (RTL) | | | logic |
+| logic_reset | 0 unknown bits | | 0 (RTL) | | | logic |
+| flow_slack_slow, flow_slack_fast | >= 0 ns | | | 0.644 ns slow, 0.158 ns fast (routed) | | flow |
+| flow_violations | 0 | | | 0 (routed) | | flow |
 
 The project's own rows, from the same runs. The stress rows are taken at the highest
 code with a coil of Q 45, IREF 25 % high and 0.1 ohm of loop wiring, and the range
@@ -124,25 +132,25 @@ rows at ff_hot, where the low ends of IREF and coil Q are worst.
 | core_oxide | <= 1.98 V | 1.74 V | 1.75 V | 1.75 V tt | | osc |
 | buffer_oxide | <= 1.98 V | 1.71 V | 1.75 V | 1.84 V ss_cold | | osc |
 | detector_oxide | <= 1.98 V | 1.66 V | 1.63 V | 1.66 V ff_hot | | osc |
-| dead_tank_flag | >= 20 mV | 134 mV | | | 127 mV least | det |
-| live_tank_flag | <= 200 mV | 134 mV | | | 159 mV most | det |
+| dead_tank_flag | >= 20 mV | | | | 138 mV least | det |
+| live_tank_flag | <= 200 mV | | | | 175 mV most | det |
 | detector_headroom | >= 150 mV | 321 mV | 348 mV | 339 mV ss_cold | | det |
-| lr_recovery | <= 10 mV | 1.0 mV | 2.4 mV | 2.4 mV tt | | top |
+| lr_recovery | <= 10 mV | | 2.4 mV | 2.4 mV tt | | top |
 | startup_mismatch | >= 1.5 | | | | 2.27 least | startup |
-| carrier_drift | <= 50 ppm | 10.8 ppm | 7.1 ppm | 20.9 ppm ss_cold | | top |
-| ramp_wake_time | <= 1000 ns | | 251 ns | 291 ns ss_cold | | ramp |
-| ramp_wake_amplitude | <= 10 % | | 0.2 % | 0.6 % ss_cold | | ramp |
+| carrier_drift | <= 50 ppm | | 8.4 ppm | 23.1 ppm ss_cold | | top |
+| ramp_wake_time | <= 1000 ns | | 251 ns | 312 ns ss_cold | | ramp |
+| ramp_wake_amplitude | <= 10 % | | 0.2 % | 0.4 % ss_cold | | ramp |
 | dead_tank_ready | >= 1000 ns | | never (1180 ns run) | never | | dead |
 | dead_tank_timeout | <= 1050 ns | | 991 ns | 991 ns ss_cold | | dead |
 | range_iref_wake | <= 1000 ns | | | 291 ns ff_hot | | top, IREF 15 uA |
-| range_iref_pll | >= 100 mV | | | 80.2 mV ff_hot, missed, pending | | top, IREF 15 uA |
+| range_iref_pll | >= 100 mV | | | 80.2 mV ff_hot, missed, out of reach | | top, IREF 15 uA |
 | range_coil_wake | <= 1000 ns | | | 351 ns ff_hot | | top, Q 20 |
-| range_coil_pll | >= 100 mV | | | 89.2 mV ff_hot, missed, pending | | top, Q 20 |
+| range_coil_pll | >= 100 mV | | | 89.2 mV ff_hot, missed, out of reach | | top, Q 20 |
 
 At typical the lowest code draws about 1.35 mA of tail current and gives a tank
 amplitude of 427 mV; the highest code draws about 3.0 mA and gives 896 mV. DETP - DETN
-reads 0.68 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 127 to
-159 mV of tank amplitude over the mismatch samples with VTHP 100 mV above VTHN. The
+reads 0.68 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 138 to
+175 mV of tank amplitude over the mismatch samples with VTHP 100 mV above VTHN. The
 carrier figure at the PLL pins is the Fourier component at the carrier, because the
 buffer limits. The start-up margin at ff_hot, 1.79, sits 0.3 % under the 1.8 design
 target since the buffer's input bias went to 10 kohm; the row's limit is 1.5.
@@ -152,6 +160,14 @@ raises READY within 1 us at every corner, and every device stays inside its rati
 At ff_hot the PLL pins fall short of 100 mV at the two low ends; three attempts and
 why they were dropped are in doc/notes/operating-range.rst. The crossings
 (doc/crossings.rst, written by `make crossings`) meet every row they carry.
+
+Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
+In the same CI run five were caught: bias_base_leg (model_frequency 0.459 % at
+ss_cold), bias_base_leg_startup (startup_margin 1.08 at ff_hot), ctrl_debounce and
+ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
+every corner, READY never rises). detector_clamp_dead, the same clamp patch against
+dead_tank_ready, is no longer caught, because an open coil with a stale hold node now
+ends in TIMEOUT as it should; it is listed in signoff/pending.
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
