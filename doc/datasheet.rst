@@ -133,9 +133,11 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit 49d3ef7 (``bash .ci/run`` on
-a fresh clone, empty HOME). The logic rows come from the RTL in Icarus, the flow rows
-from the routed controller, and the model rows from the Verilog-A model.
+The table below was generated from the CI run of commit 6e1f645 (``bash .ci/run`` on
+a fresh clone, empty HOME, 28.4 minutes on 8 cores), whose figures equal those of the
+run of 49d3ef7. Its last column names the netlist of each row: extracted (the drawn
+blocks extracted, the rest as listed above), model, RTL (Icarus) or routed (the
+controller after the OpenROAD flow).
 
 .. include:: tables/datasheet_values.rst
 

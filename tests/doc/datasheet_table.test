@@ -33,4 +33,21 @@ test summary-empty {no values fail} -body {
     summarise [list $header]
 } -returnCodes error -result {no values}
 
+test label-kinds {model, RTL, routed and extracted rows} -body {
+    list [netlist_label model_spin schematic] [netlist_label logic_bench configured] \
+        [netlist_label flow_slack_slow configured] [netlist_label wake_time schematic]
+} -result {model RTL routed extracted}
+
+test label-unknown {an unknown netlist fails} -body {
+    netlist_label wake_time layout
+} -returnCodes error -match glob -result {*unknown netlist 'layout'*}
+
+test sources-mixed {a row from two kinds of run fails} -body {
+    sources [list $header amp,tt,1,mV,schematic amp,ss_cold,1,mV,configured]
+} -returnCodes error -match glob -result {*comes from both extracted and RTL*}
+
+test sources-known {each row gets its label} -body {
+    sources [list $header amp,tt,1,mV,schematic logic_bench,tt,0,,configured]
+} -result {amp extracted logic_bench RTL}
+
 cleanupTests

@@ -78,9 +78,10 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 
 ## Results
 
-The extracted figures come from the CI run of commit 49d3ef7 (`bash .ci/run` on a
-fresh clone, which ends in `signoff run signoff/cinola.toml`); later commits changed
-documents, the sign-off's job count and the order of its rows, no circuit. In that run the
+The extracted figures come from the CI runs of commits 49d3ef7 and 6e1f645 (`bash
+.ci/run` on a fresh clone, which ends in `signoff run signoff/cinola.toml`), which
+gave the same figures; between them only documents, the sign-off's job count and the
+order of its rows changed. The run of 6e1f645 took 28.4 minutes on 8 cores. In that run the
 core, the bias mirror and the detector are their merged extractions with the loop and
 gate wiring estimates in series, and the comparator, the buffer and the controller
 (its kit cells at transistor level) are schematics; signoff labels such a mixed run
@@ -162,7 +163,7 @@ why they were dropped are in doc/notes/operating-range.rst. The crossings
 (doc/crossings.rst, written by `make crossings`) meet every row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
-In the same CI run five were caught: bias_base_leg (model_frequency 0.459 % at
+In both CI runs five were caught: bias_base_leg (model_frequency 0.459 % at
 ss_cold), bias_base_leg_startup (startup_margin 1.08 at ff_hot), ctrl_debounce and
 ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
 every corner, READY never rises). detector_clamp_dead, the same clamp patch against
@@ -226,7 +227,8 @@ machine, with ngspice, xschem, Magic, netgen, Yosys, OpenVAF, Icarus Verilog, Op
 with the OpenROAD flow scripts under $FLOW_HOME, tclsh with tcllib and the sky130A kit
 under $PDK_ROOT. The datasheet's curves need gnuplot (Debian's gnuplot-nox), which CI
 does not install, because it only tests the curves' data extraction. Only a run whose
-last line reads SIGNOFF PASS is signed off; until the release is complete the run ends in SIGNOFF OPEN or FAIL and prints the pending rows.
+last line reads SIGNOFF PASS is signed off; until the release is complete the run ends
+in SIGNOFF OPEN or FAIL and prints the pending rows.
 
 Run the main job, the whole circuit waking from power-down at the lowest code and
 showing the spin step at the PLL input:
