@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. meas wave.tcl]
 source [file join [file dirname [info script]] freq.tcl]
 
 namespace eval model {
-    variable trim 32            ;# trim code of the osc bench
+    variable trim 32            ;# osc.sp's code before its trim search
     variable fitted {0 15}      ;# amplitude codes the fit takes
     variable judged 7           ;# amplitude code the fit never sees
     variable stop 600e-9        ;# transistor transient

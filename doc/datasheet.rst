@@ -232,7 +232,9 @@ build/plots/data.
 - doc/curve_amplitude_code.png and doc/curve_spin_sweep.png: ``signoff sim
   signoff/cinola.toml model --corner tt,ss_cold,ff_hot``. The lines are the
   Verilog-A model, and the rings are the bench's transistor runs at ACODE 0, 7
-  and 15.
+  and 15. The model bench works at trim code 32 and takes the carrier's Fourier
+  component, so code 0 reads 396 mV at tt, where amplitude_lowest_code (half the
+  peak-to-peak swing at the corner's own trim code) reads 427 mV.
 
 .. image:: curve_wakeup.png
 

@@ -356,18 +356,10 @@ module cinola_ctrl_tb;
   // growing by e in 12.6 ns, past the threshold 30 ns after EN, before a
   // decision taken two cycles after EN; the highest code grows several times
   // faster. The comparator must still have decided low once.
-  task automatic fast_lowest;
-    begin_case("fast_lowest", 20.0, 460.0, 10.0);
-    kick_mv = 20.0;
-    release_pd(1'b0);
-    await_result();
-    expect_ready();
-    end_case();
-  endtask
-
-  task automatic fast_highest;
-    begin_case("fast_highest", 20.0, 1450.0, 1.5);
-    kick_mv = 50.0;
+  task automatic fast_wake(input string name, input real final_amplitude, input real growth,
+                           input real kick);
+    begin_case(name, 20.0, final_amplitude, growth);
+    kick_mv = kick;
     release_pd(1'b0);
     await_result();
     expect_ready();
@@ -487,8 +479,8 @@ module cinola_ctrl_tb;
     #1 PD = 1'b1;
     wake_lowest();
     wake_highest();
-    fast_lowest();
-    fast_highest();
+    fast_wake("fast_lowest", 460.0, 10.0, 20.0);
+    fast_wake("fast_highest", 1450.0, 1.5, 50.0);
     dead_tank();
     flag_glitches();
     stale_dead();

@@ -89,7 +89,7 @@ proc carrier::sweep {run out jobs} {
                 }
             }
             foreach {point name channel} $running {
-                set found [freq::errors [Text $name.log]]
+                set found [freq::errors [curves::text $name.log]]
                 if {[dict exists $failures $name] || [llength $found]} {
                     set reason [expr {[llength $found] ? [lindex $found 0] : [dict get $failures $name]}]
                     error "carrier: $name failed: $reason; see $out/$name.log"
@@ -104,16 +104,6 @@ proc carrier::sweep {run out jobs} {
         cd $here
     }
     return [list $code $results]
-}
-
-proc carrier::Text {file} {
-    if {![file isfile $file]} {
-        return ""
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # FIGURES

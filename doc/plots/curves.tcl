@@ -4,18 +4,25 @@ namespace eval curves {
     variable scale 0.68   ;# DETP - DETN per volt of LG amplitude
 }
 
-# TABLES
+# FILES
 
-# A whitespace table. Lines starting with # are comments, and the last one
-# before the first row must name the columns in order, so that a file with
-# swapped columns fails.
-proc curves::table {file names} {
+proc curves::text {file} {
     if {![file isfile $file]} {
         error "curves: no file $file"
     }
     set channel [open $file r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# TABLES
+
+# A whitespace table. Lines starting with # are comments, and the last one
+# before the first row must name the columns in order, so that a file with
+# swapped columns fails.
+proc curves::table {file names} {
+    set text [text $file]
 
     set width [llength $names]
     set rows {}
@@ -69,12 +76,7 @@ proc curves::write {file title names rows} {
 # The "name = value" lines that a bench, a post script or a command prints,
 # and the meas lines of an ngspice log, whose value is followed by its window.
 proc curves::figures {file} {
-    if {![file isfile $file]} {
-        error "curves: no file $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [text $file]
     set result [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value] && [wave::Finite $value]} {

@@ -8,12 +8,7 @@ namespace eval extract {
 # What signoff said of the netlists in the last line of its output, for the
 # figure's title.
 proc extract::netlists {log} {
-    if {![file isfile $log]} {
-        error "extract: no signoff output $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [curves::text $log]
     if {![regexp {(?n)^Not a sign-off\. (.*); runs in } $text -> words]} {
         error "extract: $log does not end a signoff sim run"
     }
