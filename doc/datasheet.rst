@@ -148,8 +148,8 @@ Notes on the table:
 - amplitude_ratio (a stretch row) is missed. The highest code was bounded so that
   every device stays within its oxide rating at Q 45 and IREF 25 % high.
 - range_iref_pll and range_coil_pll are missed at ff_hot (80.2 and 89.25 mV against
-  100 mV). They are marked out of reach after three recorded attempts
-  (doc/notes/operating-range.rst).
+  100 mV). They are marked out of reach after five recorded attempts
+  (doc/attempts/, doc/notes/operating-range.rst).
 - dead_tank_flag and live_tank_flag are the same trip amplitude over 16 samples,
   judged against a floor and a ceiling.
 - Supply pushing of the carrier is 2.43 ppm/mV at tt, 27 C, the lowest code and

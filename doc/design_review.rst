@@ -70,7 +70,12 @@ review of release 0.1, whose long runs the benches now repeat.
        wake_amplitude at every corner (fault detector_clamp). With the coil
        open the same patch ends in TIMEOUT, which is right, so the entry
        against dead_tank_ready (detector_clamp_dead) is no longer caught
-       and is listed as a miss in signoff/pending.
+       and is listed as a miss in signoff/pending. Stale levels that the
+       first decision reads as low (up to 0.80 V at tt and 1.15 V at
+       ff_hot, bench cmp_first) were tried with the patch on an open coil
+       too: the bleed takes the node below DETT within five decisions and
+       READY needs six, so each timed out
+       (doc/notes/controller-arming.rst).
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.
@@ -206,9 +211,9 @@ review of release 0.1, whose long runs the benches now repeat.
      - risks function
      - The buffer tail went from 6.4 to 7.6 mA. Over IREF +/-25 % and coil Q
        20 to 45 the macro oscillates and wakes within 1 us, but the pins read
-       80 and 89 mV at ff_hot at the low ends. Three attempts traded that
-       against buffer_oxide at the high end (doc/notes/operating-range.rst);
-       both pin rows stay open.
+       80 and 89 mV at ff_hot at the low ends. Five attempts traded that
+       against buffer_oxide at the high end (doc/notes/operating-range.rst,
+       doc/attempts/); both pin rows stay open, out of reach.
      - top with at = {iref} and at = {rcoil} at ff_hot (rows range_iref_wake,
        range_coil_wake met; range_iref_pll and range_coil_pll pending)
    * - P1

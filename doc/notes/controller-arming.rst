@@ -46,9 +46,14 @@ unresolved decision read as low and armed the count: with the clamp left out of 
 detector (the detector_clamp patch), READY rose at 210.8 ns in place of 250.8 ns at
 tt, 40 ns early. The comparator's latch is therefore preset while CMPEN is low
 (SETB = NOR(OT, CMPENB), CLRB = NOT OP), so only a resolved low decision clears
-FLAG, and an unresolved one reads high. A stale node between the zero-amplitude
-level and DETT's floating level (about 0.3 to 1.2 V) still reads low at the first
-decision; the clamp, not the controller, is what keeps the hold node clear.
+FLAG, and an unresolved one reads high. How high a hold node can stand and still
+read low at the first decision is set by the PMOS pair's headroom, not by DETT: the
+comparator alone (bench cmp_first, schematic, DETT held at 1.273 V, DETP stepped by
+50 mV; `make sim BENCH=cmp_first CORNER=...`, not part of CI because no row reads
+it) reads low up to 0.80 V at tt, 0.45 V at ss_cold and 1.15 V at ff_hot, and high
+from 0.85, 0.50 and 1.20 V. At ff_hot, DETT at 1.404 V, its level with EN low
+there, gives the same 1.15 V. A stale node below those levels reads low and arms
+the count; the clamp, not the controller, is what keeps the hold node clear.
 
 With the preset latch, arming on any low sample once CMPEN is high behaves like
 arming on the marked decisions in every case of the logic bench, because the
@@ -82,3 +87,37 @@ read 100 % on wake_amplitude at every corner. With the coil open the same patch 
 ends in TIMEOUT, because the stale node never resolves low, so the fault entry against
 dead_tank_ready (detector_clamp_dead) is no longer caught. It stays listed in
 signoff/pending; the design is not made to misbehave on a dead tank to catch it.
+
+An open coil with the clamp left out
+------------------------------------
+
+The dead bench starts the hold node at 1.6 V. Whether some other stale level, one
+that the first decision reads as low, would let the clamp patch raise READY on an
+open coil was tried with the patch applied to a copy of the project (dead,
+extracted core, bias and patched detector, one `signoff sim` each, the `.ic` of the
+hold node changed by hand):
+
+- tt, 0.83 V (the lowest code's reading at the end of top at tt): the first
+  decision does not resolve and reads high; FLAG reads high until the bleed takes
+  the node below DETT (0.65 V) about 145 ns after release, the count arms on the
+  first low decision after that, and the node settles at 0.47 to 0.58 V, below
+  DETT. TIMEOUT at 990.9 ns, no READY.
+- tt, 0.75 V: the first decision reads low and arms the count; FLAG then reads
+  high for about 35 ns after EN (two decisions) and low from there on. TIMEOUT at
+  990.9 ns, no READY.
+- ff_hot, 0.98 V (the lowest code's reading at ff_hot): armed at the first
+  decision, high for about 40 ns after EN. TIMEOUT at 990.7 ns.
+- ff_hot, 1.10 V and 1.15 V: armed at the first decision, high from about 70 to
+  145 ns and 70 to 165 ns after release, four and five decisions. TIMEOUT at
+  990.7 ns in both.
+
+After EN the 8 uA bleed lowers the hold node by about 0.05 V (tt) and 0.06 V
+(ff_hot) a clock period, and the count needs six high decisions in a row, so a
+false READY would need a node that reads low at the first decision yet stays above
+DETT for six periods. At tt that is above about 0.93 V against the 0.80 V that
+still reads low; at ff_hot about 1.19 V against 1.15 V, one decision short (these
+two thresholds are estimates from the slopes of the runs above). With an open coil
+the missing clamp therefore cannot raise READY, and the fault entry against
+dead_tank_ready (detector_clamp_dead) stays listed as not caught. The margin is one
+decision at ff_hot; the clamp remains the hold node's defence, and its loss is
+caught on a live tank by wake_amplitude at every corner.

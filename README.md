@@ -158,8 +158,9 @@ target since the buffer's input bias went to 10 kohm; the row's limit is 1.5.
 
 Over the operating range (IREF 15 to 25 uA, coil Q 20 to 45) the macro oscillates and
 raises READY within 1 us at every corner, and every device stays inside its rating.
-At ff_hot the PLL pins fall short of 100 mV at the two low ends; three attempts and
-why they were dropped are in doc/notes/operating-range.rst. The crossings
+At ff_hot the PLL pins fall short of 100 mV at the two low ends; five attempts and
+why they were dropped are in doc/notes/operating-range.rst, each recorded in
+doc/attempts/, which the two rows name as out of reach. The crossings
 (doc/crossings.rst, written by `make crossings`) meet every row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
@@ -168,7 +169,9 @@ ss_cold), bias_base_leg_startup (startup_margin 1.08 at ff_hot), ctrl_debounce a
 ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
 every corner, READY never rises). detector_clamp_dead, the same clamp patch against
 dead_tank_ready, is no longer caught, because an open coil with a stale hold node now
-ends in TIMEOUT as it should; it is listed in signoff/pending.
+ends in TIMEOUT as it should, and so do the stale levels that the comparator's first
+decision reads as low (doc/notes/controller-arming.rst); it is listed in
+signoff/pending.
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
