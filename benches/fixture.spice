@@ -21,12 +21,12 @@ RVSS NVSS VSS 0.2
 .param threshold=0.10
 
 * PLL INPUT
-* 0.5 pF pad, 1 nH bond wire, AC-coupled 50 ohm.
-.subckt cinola_pll OUT
+* 0.5 pF pad, 1 nH bond wire, AC-coupled 50 ohm; rin=1e9 is a pin left unterminated.
+.subckt cinola_pll OUT rin=50
 CPAD OUT 0 0.5p
 LBOND OUT N1 1n
 CAC N1 N2 100p
-RIN N2 0 50
+RIN N2 0 {rin}
 .ends cinola_pll
 
 * PADS

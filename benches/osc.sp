@@ -29,7 +29,7 @@ tran 25p 600n 0 25p
 wrdata osc_low.dat v(lg) v(lr)
 alterparam acode = 15
 reset
-save v(lg) v(lr) v(vdd) v(xosc.s) v(xosc.xbuf.gp) v(xosc.ibuf) v(xosc.outn)
+save v(lg) v(lr) v(vdd) v(xosc.s) v(xosc.xbuf.gp) v(xosc.xbuf.gn) v(xosc.ibuf) v(xosc.outn) v(xosc.outp)
 + v(xosc.xdet.gate) v(xosc.detp) v(xosc.xdet.drain)
 + v(xosc.ftrim0) v(xosc.ftrim1) v(xosc.ftrim2) v(xosc.ftrim3) v(xosc.ftrim4) v(xosc.ftrim5)
 + v(xosc.xcore.xa0) v(xosc.xcore.xa1) v(xosc.xcore.xa2) v(xosc.xcore.xa3) v(xosc.xcore.xa4) v(xosc.xcore.xa5a) v(xosc.xcore.xa5b)
@@ -71,9 +71,10 @@ end
 echo "sw_oxide_v = $&sw_oxide_v"
 echo "sw_junction_v = $&sw_junction_v"
 
-* 1.8 V oxide: M1 (gate LG, drain VDD, source S), the buffer's driven input device
-* (gate GP, drain OUTN, source the tail) and the detector's peak follower (gate
-* GATE, drain DRAIN, source DETP): worst gate-to-drain or gate-to-source.
+* 1.8 V oxide: M1 (gate LG, drain VDD, source S), the buffer's input pair (gate GP,
+* drain OUTN and gate GN, drain OUTP, both with the tail as source; GN swings with
+* OUTN through CX) and the detector's peak follower (gate GATE, drain DRAIN, source
+* DETP): worst gate-to-drain or gate-to-source.
 let m1_oxide_v = vecmax(abs(v(lg) - v(vdd)))
 let stress = vecmax(abs(v(lg) - v(xosc.s)))
 if stress > m1_oxide_v
@@ -81,6 +82,14 @@ if stress > m1_oxide_v
 end
 let pair_oxide_v = vecmax(abs(v(xosc.xbuf.gp) - v(xosc.ibuf)))
 let stress = vecmax(abs(v(xosc.xbuf.gp) - v(xosc.outn)))
+if stress > pair_oxide_v
+  let pair_oxide_v = stress
+end
+let stress = vecmax(abs(v(xosc.xbuf.gn) - v(xosc.ibuf)))
+if stress > pair_oxide_v
+  let pair_oxide_v = stress
+end
+let stress = vecmax(abs(v(xosc.xbuf.gn) - v(xosc.outp)))
 if stress > pair_oxide_v
   let pair_oxide_v = stress
 end

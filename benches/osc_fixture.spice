@@ -1,8 +1,9 @@
 * Oscillator testbench wrapper: core, bias, detector and buffer with their inputs and loads
 
 * The deck keeps VSUP, the board, the coil, the pads and IAC at its own top level
-* for the trim search. EN rises at 5 ns unless en0 = 1 holds it high from DC.
-.subckt cinola_osc VDD VSS LG LR code=32 acode=0 en0=0
+* for the trim search. EN rises at 5 ns unless en0 = 1 holds it high from DC; rinn
+* terminates OUTN's PLL input.
+.subckt cinola_osc VDD VSS LG LR code=32 acode=0 en0=0 rinn=50
 
 * INPUTS
 VF0 F0 0 {vdd * codebit(code, 0)}
@@ -38,7 +39,7 @@ XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 G cinola_core
 RG LG G {rgate}
 XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
 XDET VDD VSS LG VTHN VTHP IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
-XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf
+XBUF VDD VSS LG EN IBUF OUTP OUTN cinola_buf
 XPLLP OUTP cinola_pll
-XPLLN OUTN cinola_pll
+XPLLN OUTN cinola_pll rin={rinn}
 .ends cinola_osc

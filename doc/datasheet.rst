@@ -58,7 +58,8 @@ Pins
      - power-down, asynchronous, high in sleep
    * - OUTP, OUTN
      - analog out
-     - buffered carrier to the PLL input (AC-coupled 50 ohm load)
+     - buffered carrier to the PLL input (AC-coupled 50 ohm load; either pin may
+       be left unterminated)
    * - READY
      - digital out
      - amplitude settled after wake-up, held until PD
@@ -110,7 +111,12 @@ Operating conditions
 
 Locked rows hold at the typical IREF and coil. The ends of the IREF and coil ranges
 are run as the project's own rows: device stress at IREF 25 % high and Q 45, wake-up
-and PLL swing at IREF 25 % low and Q 20.
+and PLL swing at IREF 25 % low and at Q 20.
+
+With IREF at 15 uA and a coil of Q 20 together, use ACODE 3 or above. At that point
+and ff_hot, codes 0 to 2 settle below the comparator's trip and end in TIMEOUT,
+while code 3 wakes in 371 ns with 108.2 mV at the pins (top, extracted, one run
+each; tt and ss_cold wake at code 0, doc/notes/operating-range.rst).
 
 Electrical characteristics
 --------------------------
@@ -147,9 +153,11 @@ Notes on the table:
   has no periodic noise analysis. It is a stretch row.
 - amplitude_ratio (a stretch row) is missed. The highest code was bounded so that
   every device stays within its oxide rating at Q 45 and IREF 25 % high.
-- range_iref_pll and range_coil_pll are missed at ff_hot (80.2 and 89.25 mV against
-  100 mV). They are marked out of reach after five recorded attempts
-  (doc/attempts/, doc/notes/operating-range.rst).
+- The range rows are judged at ss_cold and ff_hot. The PLL pins swing least at
+  ss_cold with IREF 15 uA, where the buffer's tail mirror works in triode
+  (doc/notes/operating-range.rst).
+- buffer_ring kicks OUTN with the coil open, with OUTN terminated and left open
+  (doc/notes/buffer-cross-coupling.rst).
 - dead_tank_flag and live_tank_flag are the same trip amplitude over 16 samples,
   judged against a floor and a ceiling.
 - Supply pushing of the carrier is 2.43 ppm/mV at tt, 27 C, the lowest code and

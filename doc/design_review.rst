@@ -7,8 +7,11 @@ that failed, its severity, what the circuit does about it and the bench that
 shows it. Figures are from the runs named in the README, on the extracted core,
 bias mirror and detector unless a row says schematic; a row name refers to
 signoff/cinola.toml or its locked limits. The R rows come from the reads of the
-plan, the C rows from the review of the first circuits, and the F rows from the
-review of release 0.1, whose long runs the benches now repeat.
+plan, the C rows from the review of the first circuits, the F rows from the
+review of release 0.1, whose long runs the benches now repeat, and the B rows
+from an independent read of the rebuilt buffer, given the specification, the
+plan and the buffer, which worked its cases with decks of its own. B1 and B2
+were shown by those decks and then by the project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -23,10 +26,11 @@ review of release 0.1, whose long runs the benches now repeat.
      - A 3 mA fully switched buffer tail gives at most about 95 mV per pin into
        R_L in parallel with the PLL's 50 ohm.
      - blocks function
-     - 6.4 mA tail from the bias mirror, 243 ohm res_high_po loads, and a
-       1.2 pF capacitor from the driven gate to the tail so that both pins swing
-       alike (doc/notes/buffer-pin-asymmetry.rst). The pin figure is the
-       carrier's Fourier component, 114 mV at ff_hot.
+     - 7.6 mA tail from the bias mirror, 450 um pair, 158 ohm res_high_po
+       loads and a 2 pF capacitor from OUTN to the reference gate, so that the
+       quiet side swings too (doc/notes/buffer-pin-asymmetry.rst,
+       doc/notes/operating-range.rst). The pin figure is the carrier's Fourier
+       component.
      - top.pll_mv at every corner (row function)
    * - R2
      - With CLK running in power-down, flop clock energy alone gives 3.8 uA at
@@ -209,13 +213,42 @@ review of release 0.1, whose long runs the benches now repeat.
    * - F7
      - The PLL pins read 87 mV at ss_cold with IREF 25 % low.
      - risks function
-     - The buffer tail went from 6.4 to 7.6 mA. Over IREF +/-25 % and coil Q
-       20 to 45 the macro oscillates and wakes within 1 us, but the pins read
-       80 and 89 mV at ff_hot at the low ends. Five attempts traded that
-       against buffer_oxide at the high end (doc/notes/operating-range.rst,
-       doc/attempts/); both pin rows stay open, out of reach.
-     - top with at = {iref} and at = {rcoil} at ff_hot (rows range_iref_wake,
-       range_coil_wake met; range_iref_pll and range_coil_pll pending)
+     - The buffer tail went from 6.4 to 7.6 mA, which left 80 and 89 mV at
+       ff_hot at the low ends of IREF and coil Q. Five attempts traded that
+       against buffer_oxide at the high end; the sixth moved the pair's gates
+       from LR to 0.62 VDD and rebuilt the buffer around the headroom it gave
+       (doc/notes/operating-range.rst, doc/attempts/).
+     - top with at = {iref} and at = {rcoil} at ss_cold and ff_hot (rows
+       range_iref_wake, range_iref_pll, range_coil_wake, range_coil_pll); osc
+       (row buffer_oxide)
+   * - B1
+     - The buffer's cross-coupling (CX) oscillated at 90 MHz with the coil open
+       and OUTN unterminated, loop gain 1.08 at tt.
+     - blocks function
+     - The reference gate is biased through 200 ohm, a high pass near 200 MHz
+       with CX, and the bias node has 8 pF (doc/notes/buffer-cross-coupling.rst).
+     - ring at every corner, OUTN terminated and open (row buffer_ring)
+   * - B2
+     - With the new buffer the least PLL swing at IREF 15 uA is at ss_cold
+       (103 mV), where the tail mirror works in triode, not at ff_hot, where
+       the range rows were judged.
+     - risks function
+     - The gates sit at 0.62 instead of 0.60 VDD (107 mV on the oscillator
+       circuit, buffer_oxide 1.91 V), and the range rows are judged at ss_cold
+       and ff_hot.
+     - top at ss_cold and ff_hot (range rows)
+   * - B3
+     - In power-down the stiff divider's PMOS switch leaked 0.24 uA at ff_hot
+       and lifted the gate bias to 0.65 VDD, so EN stepped the gates.
+     - risks buffer_oxide
+     - The switch is an hvt device.
+     - pd at every corner; osc (row buffer_oxide, wake-up included)
+   * - B4
+     - The weak bias divider used res_xhigh_po, which has no temperature
+       coefficient in ngspice.
+     - risks powerdown_current
+     - res_high_po, 2 Mohm.
+     - pd at every corner (row powerdown_current)
    * - P1
      - Magic extracts one device a finger, and a transient of the extracted
        blocks took 45 times as long as the schematic.

@@ -8,7 +8,7 @@ XCORE VDD VSS LG LR S EN FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 G cinola_core
 XBIAS VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 S IBUF IBLEED IREP ITHR cinola_bias
 XDET VDD VSS LG VTHN VTHP IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
 XCMP VDD VSS DETP DETT CLKG CMPEN FLAG cinola_cmp
-XBUF VDD VSS LG LR IBUF OUTP OUTN cinola_buf
+XBUF VDD VSS LG EN IBUF OUTP OUTN cinola_buf
 
 * CONTROLLER
 * CLKG is the clock after the stop cell, held low in power-down.

@@ -19,3 +19,13 @@ of from the quiet device. In the same run the weaker pin rose from 108 mV to
 127 mV and the other stayed at 134 mV. The driven gate's peak gate-source
 voltage at the highest code fell from 2.01 V to 1.51 V at ss_cold, because the
 tail now follows the gate more closely.
+
+CN left the buffer when its gates moved to 0.62 VDD and the pair grew to
+450 um (doc/notes/operating-range.rst). Without it OUTP again read less than
+OUTN, 91 against 113 mV at ff_hot with IREF 15 uA on the oscillator circuit.
+A 2 pF capacitor from OUTN to the quiet gate (CX) now does the same job from
+the other side: the quiet gate swings against the driven one, so the quiet
+device's current moves as much as the driven one's. With it the two pins read
+116 and 130 mV there (top, extracted core, bias and detector: 116.4 mV on the
+weaker pin), and the loop it closes is kept from ringing below the carrier
+(doc/notes/buffer-cross-coupling.rst).

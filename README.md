@@ -31,14 +31,16 @@ high.
   |              followers -> DETP, DETN, DETT                              |
   | cinola_cmp   StrongARM, DETP against DETT, strobed -> FLAG              |
   | cinola_ctrl  CLK, PD, FLAG -> EN, CMPEN, READY, TIMEOUT (kit cells)     |
-  | cinola_buf   LG (coupled) -> NMOS pair -> OUTP, OUTN -> PLL input       |
+  | cinola_buf   LG (coupled) -> NMOS pair, gates at 0.62 VDD, OUTN fed     |
+  |              back to the quiet gate -> OUTP, OUTN -> PLL input          |
   +-------------------------------------------------------------------------+
 ```
 
 ## Operation
 
 In power-down (PD high) one kit cell holds the controller's clock low, every bias
-branch is open, only the VCM divider (about 0.5 uA) holds LR, the detector's hold node
+branch is open, only the VCM divider (about 0.5 uA) holds LR and the buffer's weak
+divider (about 1 uA) its gates, the detector's hold node
 is clamped to VSS and its input gate is held at VTHN. Releasing PD passes a two-flop
 synchroniser. CMPEN rises first and releases the comparator, whose first decision
 falls while the hold node is still clamped. The comparator's latch is preset while
@@ -49,6 +51,14 @@ controller counts FLAG only after the comparator has decided low once, and raise
 READY after six consecutive high samples, or TIMEOUT after 50 cycles. After READY or
 TIMEOUT the clock stops again, so no logic toggles beside the carrier while the PLL
 measures it.
+
+The buffer's pair takes LG through 4.2 pF on one gate and holds the other at the
+same bias, 0.62 VDD, which its own dividers set (a 2 Mohm one in power-down, so EN
+does not step the gates). A 2 pF capacitor from OUTN to the quiet gate makes both
+pins swing alike, and the quiet gate's 200 ohm bias keeps that loop from ringing
+below the carrier (doc/notes/buffer-cross-coupling.rst). The gates sit below LR so
+that the driven gate's peak at the highest code stays within 1.98 V of its drain
+(doc/notes/operating-range.rst).
 
 The detector sees the tank through a capacitive divider of 0.75 (LG to the follower's
 gate, gate to LR), so its peak follower stays inside 1.98 V at the largest amplitude.
