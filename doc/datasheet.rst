@@ -160,10 +160,13 @@ Notes on the table:
   (doc/notes/buffer-cross-coupling.rst).
 - dead_tank_flag and live_tank_flag are the same trip amplitude over 16 samples,
   judged against a floor and a ceiling.
-- Supply pushing of the carrier is 2.43 ppm/mV at tt, 27 C, the lowest code and
-  trim code 24, from 1.62 to 1.98 V (carrier curve below, transistor level with the
-  drawn blocks extracted). The schematic of release 0.1 gave 19.5 ppm/mV on a
-  different bench; we have not traced the difference.
+- The carrier against supply is no longer a straight line: at tt, 27 C, the lowest
+  code and trim code 30 it sits 94 ppm high at 1.62 V and 101 ppm high at 1.98 V
+  against 1.8 V, with its least between 1.71 and 1.8 V (carrier curve below,
+  transistor level with the drawn blocks extracted). The local pushing is about
+  -0.5 ppm/mV below 1.71 V and +0.6 ppm/mV above 1.8 V, and the least-squares slope
+  over the range is 0.06 ppm/mV. The buffer of release 0.2, whose gates followed
+  LR, gave a straight 2.43 ppm/mV on the same bench.
 
 Device stress
 -------------

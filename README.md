@@ -166,12 +166,15 @@ carrier figure at the PLL pins is the Fourier component at the carrier, because 
 buffer limits. The start-up margin at ff_hot, 1.79, sits 0.3 % under the 1.8 design
 target since the buffer's input bias went to 10 kohm; the row's limit is 1.5.
 
-Over the operating range (IREF 15 to 25 uA, coil Q 20 to 45) the macro oscillates and
-raises READY within 1 us at every corner, and every device stays inside its rating.
-At ff_hot the PLL pins fall short of 100 mV at the two low ends; five attempts and
-why they were dropped are in doc/notes/operating-range.rst, each recorded in
-doc/attempts/, which the two rows name as out of reach. The crossings
-(doc/crossings.rst, written by `make crossings`) meet every row they carry.
+Over the operating range (IREF 15 to 25 uA, coil Q 20 to 45) the macro oscillates,
+raises READY within 1 us and puts at least 100 mV on each PLL pin at every corner, and
+every device stays inside its rating. Five attempts to reach 100 mV at the low ends
+with the release 0.1 buffer traded drive against buffer_oxide; the sixth lowered the
+pair's gates to 0.62 VDD and rebuilt the buffer around that headroom
+(doc/notes/operating-range.rst, doc/attempts/). With IREF 15 uA and a coil of Q 20
+together, ACODE 0 to 2 end in TIMEOUT at ff_hot, so the datasheet asks for ACODE 3 or
+above there. The crossings (doc/crossings.rst, written by `make crossings`) meet every
+row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
 In both CI runs five were caught: bias_base_leg (model_frequency 0.459 % at
