@@ -165,7 +165,7 @@ Notes on the table:
   against 1.8 V, with its least between 1.71 and 1.8 V (carrier curve below,
   transistor level with the drawn blocks extracted). The local pushing is about
   -0.5 ppm/mV below 1.71 V and +0.6 ppm/mV above 1.8 V, and the least-squares slope
-  over the range is 0.06 ppm/mV. The buffer of release 0.2, whose gates followed
+  over the range is 0.06 ppm/mV. The earlier buffer, whose gates followed
   LR, gave a straight 2.43 ppm/mV on the same bench.
 
 Device stress
