@@ -139,9 +139,8 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit 6e1f645 (``bash .ci/run`` on
-a fresh clone, empty HOME, 28.4 minutes on 8 cores), whose figures equal those of the
-run of 49d3ef7. Its last column names the netlist of each row: extracted (the drawn
+The table below was generated from the CI run of commit de1c1da (``bash .ci/run`` on
+a fresh clone, empty HOME, 27.3 minutes on 8 cores). Its last column names the netlist of each row: extracted (the drawn
 blocks extracted, the rest as listed above), model, RTL (Icarus) or routed (the
 controller after the OpenROAD flow).
 
@@ -227,8 +226,9 @@ compares the model's delta_f with -(1/2) f eta chi'.
 Curves
 ------
 
-The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot. Each comes from
-its own signoff sim run under build/plots, and the numbers behind it are written to
+The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot, here on commit
+539bb4b, whose circuits and benches are those of the table's run. Each comes from its
+own signoff sim run under build/plots, and the numbers behind it are written to
 build/plots/data.
 
 - doc/curve_wakeup.png: ``signoff sim signoff/cinola.toml top --corner tt --at
@@ -244,8 +244,8 @@ build/plots/data.
   signoff/cinola.toml model --corner tt,ss_cold,ff_hot``. The lines are the
   Verilog-A model, and the rings are the bench's transistor runs at ACODE 0, 7
   and 15. The model bench works at trim code 32 and takes the carrier's Fourier
-  component, so code 0 reads 396 mV at tt, where amplitude_lowest_code (half the
-  peak-to-peak swing at the corner's own trim code) reads 427 mV.
+  component, so code 0 reads 419 mV at tt, where amplitude_lowest_code (half the
+  peak-to-peak swing at the corner's own trim code) reads 433 mV.
 
 .. image:: curve_wakeup.png
 

@@ -54,7 +54,7 @@ were shown by those decks and then by the project's benches.
      - The lowest code is sized for 1.8 at ff_hot with the corner's trim code,
        the bank's switch loss, the loop and gate wiring (F4) in place and M1
        in an isolated p-well (body on S). The lowest code draws 1.35 mA and
-       the margin is 1.79 at ff_hot (doc/notes/margin-ff-hot.rst,
+       the margin is 1.85 at ff_hot (doc/notes/margin-ff-hot.rst,
        doc/notes/tank-loop-wiring.rst).
      - startup.margin at every corner (row startup_margin)
    * - R5

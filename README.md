@@ -88,18 +88,17 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 
 ## Results
 
-The extracted figures come from the CI runs of commits 49d3ef7 and 6e1f645 (`bash
-.ci/run` on a fresh clone, which ends in `signoff run signoff/cinola.toml`), which
-gave the same figures; between them only documents, the sign-off's job count and the
-order of its rows changed. The run of 6e1f645 took 28.4 minutes on 8 cores. In that run the
-core, the bias mirror and the detector are their merged extractions with the loop and
-gate wiring estimates in series, and the comparator, the buffer and the controller
-(its kit cells at transistor level) are schematics; signoff labels such a mixed run
-"schematic" in its own tables. The schematic column is one
-`signoff sim signoff/cinola.toml ... --schematic --samples 0` at tt of the tree before
-the comparator's latch was preset and the controller's arming changed; it was not
-repeated, and rows that turn on the
-comparator or the controller are left empty there.
+The extracted figures come from the CI run of commit de1c1da (`bash .ci/run` on a
+fresh clone with an empty HOME, which ends in `signoff run signoff/cinola.toml`),
+27.3 minutes on 8 cores. In that run the core, the bias mirror and the detector are
+their merged extractions with the loop and gate wiring estimates in series, and the
+comparator, the buffer and the controller (its kit cells at transistor level) are
+schematics; signoff labels such a mixed run "schematic" in its own tables. The
+schematic column is one `signoff sim signoff/cinola.toml ... --schematic --samples 0`
+at tt of an older tree, before the comparator's latch was preset, the controller's
+arming changed and the buffer was rebuilt; it was not repeated, and rows that turn on
+the comparator or the controller are left empty there.
+
 Typical is tt, 1.8 V, 27 C; the extreme corners are ss_cold (ss, 1.62 V, -40 C, res
 and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). Mismatch is 16
 fixed-seed samples at tt.
@@ -111,22 +110,22 @@ figures are given at tt only.
 
 | Row | Limit | Schematic tt | Extracted tt | Extracted worst corner | Mismatch (extracted) | Bench |
 |---|---|---|---|---|---|---|
-| amplitude_lowest_code | >= 100 mV | 447 mV | 427 mV | 378 mV ff_hot | | osc |
-| spin_ratio | -0.50 +/- 0.03 | -0.504 | -0.496 | -0.503 ss_cold | | spin |
-| frequency_spread | +/- 1.75 % | -0.07 % | -0.02 % | -0.11 % ff_hot | | freq |
-| frequency_centre | +/- 0.2 % | -0.07 % | -0.02 % | | | freq |
-| wake_time | <= 1000 ns | | 251 ns | 271 ns ss_cold | | top |
-| wake_amplitude | <= 10 % | | 0.5 % | 0.8 % ss_cold | | top |
+| amplitude_lowest_code | >= 100 mV | 447 mV | 433 mV | 396 mV ff_hot | | osc |
+| spin_ratio | -0.50 +/- 0.03 | -0.504 | -0.491 | -0.489 ss_cold | | spin |
+| frequency_spread | +/- 1.75 % | -0.07 % | 0.06 % | -0.07 % ff_hot | | freq |
+| frequency_centre | +/- 0.2 % | -0.07 % | 0.06 % | | | freq |
+| wake_time | <= 1000 ns | | 271 ns | 291 ns ff_hot | | top |
+| wake_amplitude | <= 10 % | | 0.2 % | 0.2 % tt | | top |
 | detector_error | <= 10 % | 2.1 % | | | 1.7 to 6.3 % | det |
-| powerdown_current | <= 5 uA | 0.42 uA | 0.42 uA | 0.60 uA ff_hot | | pd |
-| supply_current | <= 12 mA | 10.73 mA | 10.72 mA | | | supply |
-| function_typical | -0.50 +/- 0.03 | | -0.496 | | | top_spin |
-| function | >= 100 mV | | 148 mV | 125 mV ff_hot | | top |
-| startup_margin | >= 1.5 | 2.26 | 2.33 | 1.79 ff_hot | 2.27 to 2.36 | startup |
-| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | | 0.103 | 0.126 ff_hot | | noise |
-| amplitude_ratio (stretch) | >= 4 | 2.04 | 2.10 | 2.10 tt, missed | | osc |
-| model_frequency | <= 0.3 % | | 0.016 % (model) | 0.079 % ff_hot (model) | | model |
-| model_spin | <= 3 % | | 1.87 % (model) | 2.11 % ss_cold (model) | | model |
+| powerdown_current | <= 5 uA | 0.42 uA | 1.42 uA | 1.78 uA ff_hot | | pd |
+| supply_current | <= 12 mA | 10.73 mA | 11.55 mA | | | supply |
+| function_typical | -0.50 +/- 0.03 | | -0.489 | | | top_spin |
+| function | >= 100 mV | | 159 mV | 132 mV ss_cold | | top |
+| startup_margin | >= 1.5 | 2.26 | 2.36 | 1.85 ff_hot | 2.31 to 2.38 | startup |
+| frequency_noise (stretch, estimate) | <= 0.3 Hz/rtHz | | 0.100 | 0.120 ff_hot | | noise |
+| amplitude_ratio (stretch) | >= 4 | 2.04 | 2.17 | 2.17 tt, missed | | osc |
+| model_frequency | <= 0.3 % | | 0.050 % (model) | 0.134 % ss_cold (model) | | model |
+| model_spin | <= 3 % | | 1.26 % (model) | 1.39 % ff_hot (model) | | model |
 | logic_bench | 0 failures | | 0 (RTL) | | | logic |
 | logic_reset | 0 unknown bits | | 0 (RTL) | | | logic |
 | flow_slack_slow, flow_slack_fast | >= 0 ns | | | 0.644 ns slow, 0.158 ns fast (routed) | | flow |
@@ -138,33 +137,34 @@ rows at ff_hot, where the low ends of IREF and coil Q are worst.
 
 | Row | Limit | Schematic tt | Extracted tt | Extracted worst corner | Mismatch (extracted) | Bench |
 |---|---|---|---|---|---|---|
-| trim_switch_oxide | <= 5.0 V | 2.99 V | 2.67 V | 2.97 V ff_hot | | osc |
-| trim_switch_junction | >= -0.3 V | -0.24 V | -0.24 V | -0.24 V tt | | osc |
-| core_oxide | <= 1.98 V | 1.74 V | 1.75 V | 1.75 V tt | | osc |
-| buffer_oxide | <= 1.98 V | 1.71 V | 1.75 V | 1.84 V ss_cold | | osc |
-| detector_oxide | <= 1.98 V | 1.66 V | 1.63 V | 1.66 V ff_hot | | osc |
+| trim_switch_oxide | <= 5.0 V | 2.99 V | 2.87 V | 3.00 V ff_hot | | osc |
+| trim_switch_junction | >= -0.3 V | -0.24 V | -0.23 V | -0.23 V tt | | osc |
+| core_oxide | <= 1.98 V | 1.74 V | 1.82 V | 1.82 V ff_hot | | osc |
+| buffer_oxide | <= 1.98 V | 1.71 V | 1.76 V | 1.91 V ss_cold | | osc |
+| detector_oxide | <= 1.98 V | 1.66 V | 1.69 V | 1.73 V ff_hot | | osc |
 | dead_tank_flag | >= 20 mV | | | | 138 mV least | det |
 | live_tank_flag | <= 200 mV | | | | 175 mV most | det |
 | detector_headroom | >= 150 mV | 321 mV | 348 mV | 339 mV ss_cold | | det |
-| lr_recovery | <= 10 mV | | 2.4 mV | 2.4 mV tt | | top |
-| startup_mismatch | >= 1.5 | | | | 2.27 least | startup |
-| carrier_drift | <= 50 ppm | | 8.4 ppm | 23.1 ppm ss_cold | | top |
-| ramp_wake_time | <= 1000 ns | | 251 ns | 312 ns ss_cold | | ramp |
-| ramp_wake_amplitude | <= 10 % | | 0.2 % | 0.4 % ss_cold | | ramp |
+| lr_recovery | <= 10 mV | | 2.2 mV | 2.4 mV ff_hot | | top |
+| startup_mismatch | >= 1.5 | | | | 2.31 least | startup |
+| carrier_drift | <= 50 ppm | | 2.0 ppm | 2.0 ppm tt | | top |
+| ramp_wake_time | <= 1000 ns | | 251 ns | 271 ns ss_cold | | ramp |
+| ramp_wake_amplitude | <= 10 % | | 1.5 % | 1.6 % ss_cold | | ramp |
 | dead_tank_ready | >= 1000 ns | | never (1180 ns run) | never | | dead |
-| dead_tank_timeout | <= 1050 ns | | 991 ns | 991 ns ss_cold | | dead |
-| range_iref_wake | <= 1000 ns | | | 291 ns ff_hot | | top, IREF 15 uA |
-| range_iref_pll | >= 100 mV | | | 80.2 mV ff_hot, missed, out of reach | | top, IREF 15 uA |
-| range_coil_wake | <= 1000 ns | | | 351 ns ff_hot | | top, Q 20 |
-| range_coil_pll | >= 100 mV | | | 89.2 mV ff_hot, missed, out of reach | | top, Q 20 |
+| dead_tank_timeout | <= 1050 ns | | 991 ns | 992 ns ss_cold | | dead |
+| range_iref_wake | <= 1000 ns | | | 331 ns ff_hot | | top, IREF 15 uA |
+| range_iref_pll | >= 100 mV | | | 107.6 mV ss_cold | | top, IREF 15 uA |
+| range_coil_wake | <= 1000 ns | | | 311 ns ff_hot | | top, Q 20 |
+| range_coil_pll | >= 100 mV | | | 131.1 mV ss_cold | | top, Q 20 |
+| buffer_ring | <= 10 % | | 2.3 % | 3.2 % ss_cold | | ring |
 
 At typical the lowest code draws about 1.35 mA of tail current and gives a tank
-amplitude of 427 mV; the highest code draws about 3.0 mA and gives 896 mV. DETP - DETN
+amplitude of 433 mV; the highest code draws about 3.0 mA and gives 938 mV. DETP - DETN
 reads 0.68 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 138 to
 175 mV of tank amplitude over the mismatch samples with VTHP 100 mV above VTHN. The
 carrier figure at the PLL pins is the Fourier component at the carrier, because the
-buffer limits. The start-up margin at ff_hot, 1.79, sits 0.3 % under the 1.8 design
-target since the buffer's input bias went to 10 kohm; the row's limit is 1.5.
+buffer limits. The start-up margin at ff_hot is 1.85 against the row's 1.5 and the
+1.8 the lowest code was sized for.
 
 Over the operating range (IREF 15 to 25 uA, coil Q 20 to 45) the macro oscillates,
 raises READY within 1 us and puts at least 100 mV on each PLL pin at every corner, and
@@ -177,10 +177,10 @@ above there. The crossings (doc/crossings.rst, written by `make crossings`) meet
 row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
-In both CI runs five were caught: bias_base_leg (model_frequency 0.459 % at
-ss_cold), bias_base_leg_startup (startup_margin 1.08 at ff_hot), ctrl_debounce and
-ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
-every corner, READY never rises). detector_clamp_dead, the same clamp patch against
+In the CI run five were caught: bias_base_leg (model_frequency 0.394 % at tt, and
+over 0.3 % at two corners), bias_base_leg_startup (startup_margin 1.11 at ff_hot),
+ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp
+(wake_amplitude 100 % at every corner, READY never rises). detector_clamp_dead, the same clamp patch against
 dead_tank_ready, is no longer caught, because an open coil with a stale hold node now
 ends in TIMEOUT as it should, and so do the stale levels that the comparator's first
 decision reads as low (doc/notes/controller-arming.rst); it is listed in
