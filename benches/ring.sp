@@ -20,16 +20,18 @@ IKICK 0 XOSC.OUTN pulse(0 2m 40n 20p 20p 100p)
 .control
 set numdgt = 6
 * RING AFTER THE KICK
-* Differential peak-to-peak from 20 to 30 ns after the kick against the first 10 ns,
-* with OUTN terminated and with it left open; the worse of the two.
+* Differential peak-to-peak from 200 to 300 ns after the kick against the first
+* 100 ns, with OUTN terminated and with it left open; the worse of the two. The
+* windows hold a whole period of any mode above 10 MHz, and the step resolves the
+* GHz range.
 let ring_pct = 0
 foreach rin 50 1e9
   alterparam rinn = $rin
   reset
-  tran 2p 100n 30n 2p
+  tran 5p 350n 30n 5p
   let swing = v(xosc.outn) - v(xosc.outp)
-  meas tran first pp swing from=40.5n to=50n
-  meas tran late pp swing from=60n to=70n
+  meas tran first pp swing from=40.5n to=140n
+  meas tran late pp swing from=240n to=340n
   let ratio = 100 * late / first
   echo "rin $rin: first $&first late $&late"
   if ratio > ring_pct

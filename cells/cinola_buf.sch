@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l15 sig_type=std_logic lab=VT}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {20 um hvt: RS1 off in power-down with little leakage into VB, 50 ohm on} 980 50 0 0 0.2 0.2 {}
+T {20 um hvt: RS1 off in power-down with little leakage into VB; 170 ohm on at ss_cold, small against RS1} 980 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MS L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17 sig_type=std_logic lab=VS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l18 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {10 um: RS2 off in power-down, 50 ohm on} 1240 50 0 0 0.2 0.2 {}
+T {10 um: RS2 off in power-down; 70 ohm on at ss_cold} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l22 sig_type=std_logic lab=EN}

@@ -22,7 +22,8 @@ it the loop gain falls away. VB, which now takes GN's carrier current, has
 
 The bench ring (row buffer_ring) kicks OUTN with 0.2 pC while the coil is open
 and EN is high, with OUTN terminated and left open, and takes the
-differential ring 20 to 30 ns after the kick against the first 10 ns. The fixed
-buffer reads 2.2 to 3.2 % over the three corners; the buffer with 1.9 kohm read
-143 % at tt (one run each, schematic buffer with the extracted core, bias and
-detector).
+differential ring 200 to 300 ns after the kick against the first 100 ns, so a
+whole period of any mode above 10 MHz falls in each window. The fixed buffer
+reads 0.07 to 0.08 % over the three corners; the buffer with 1.9 kohm and 2 pF
+on VB read 99 % at tt, still oscillating (one run each, schematic buffer with
+the extracted core, bias and detector).

@@ -50,7 +50,9 @@ stronger pair:
 
 With the new buffer the least PLL swing at IREF 15 uA moved from ff_hot to
 ss_cold, where the tail mirror works in triode (tail node near 0.2 V) and the
-pins split unequally, so the range rows are judged at ss_cold and ff_hot. The
+pins split unequally, so the range rows are judged at ss_cold and ff_hot. At tt
+the same points read 121.1 mV and READY at 271 ns with IREF 15 uA, and 155.7 mV
+and 291 ns with Q 20 (top, one run each), between the other two corners. The
 bias level trades the two ends at ss_cold directly: at 0.60 VDD the oscillator
 circuit gave 100.5 mV with IREF 15 uA and buffer_oxide 1.88 V, at 0.62 VDD
 107.3 mV and 1.91 V.
