@@ -22,13 +22,13 @@ set numdgt = 6
 * RING AFTER THE KICK
 * Differential peak-to-peak from 200 to 300 ns after the kick against the first
 * 100 ns, with OUTN terminated and with it left open; the worse of the two. The
-* windows hold a whole period of any mode above 10 MHz, and the step resolves the
-* GHz range.
+* windows hold a whole period of any mode above 10 MHz, and the 10 ps step resolves
+* modes up to 5 GHz.
 let ring_pct = 0
 foreach rin 50 1e9
   alterparam rinn = $rin
   reset
-  tran 5p 350n 30n 5p
+  tran 10p 350n 30n 10p
   let swing = v(xosc.outn) - v(xosc.outp)
   meas tran first pp swing from=40.5n to=140n
   meas tran late pp swing from=240n to=340n
