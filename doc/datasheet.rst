@@ -139,8 +139,8 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit de1c1da (``bash .ci/run`` on
-a fresh clone, empty HOME, 27.3 minutes on 8 cores). Its last column names the netlist of each row: extracted (the drawn
+The table below was generated from the CI run of commit 7cb3123 (``bash .ci/run`` on
+a fresh clone, empty HOME, 31.7 minutes on 8 cores). Its last column names the netlist of each row: extracted (the drawn
 blocks extracted, the rest as listed above), model, RTL (Icarus) or routed (the
 controller after the OpenROAD flow).
 

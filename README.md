@@ -88,9 +88,11 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 
 ## Results
 
-The extracted figures come from the CI run of commit de1c1da (`bash .ci/run` on a
+The extracted figures come from the CI run of commit 7cb3123 (`bash .ci/run` on a
 fresh clone with an empty HOME, which ends in `signoff run signoff/cinola.toml`),
-27.3 minutes on 8 cores. In that run the core, the bias mirror and the detector are
+31.7 minutes on 8 cores, over the 30 minutes CI aims at; the run of de1c1da, with the
+same rows and the same figures except buffer_ring's (whose windows were shorter
+then), took 27.3 minutes. In that run the core, the bias mirror and the detector are
 their merged extractions with the loop and gate wiring estimates in series, and the
 comparator, the buffer and the controller (its kit cells at transistor level) are
 schematics; signoff labels such a mixed run "schematic" in its own tables. The
@@ -156,7 +158,7 @@ rows at ff_hot, where the low ends of IREF and coil Q are worst.
 | range_iref_pll | >= 100 mV | | | 107.6 mV ss_cold | | top, IREF 15 uA |
 | range_coil_wake | <= 1000 ns | | | 311 ns ff_hot | | top, Q 20 |
 | range_coil_pll | >= 100 mV | | | 131.1 mV ss_cold | | top, Q 20 |
-| buffer_ring | <= 10 % | | 2.3 % | 3.2 % ss_cold | | ring |
+| buffer_ring | <= 10 % | | 0.071 % | 0.077 % ss_cold | | ring |
 
 At typical the lowest code draws about 1.35 mA of tail current and gives a tank
 amplitude of 433 mV; the highest code draws about 3.0 mA and gives 938 mV. DETP - DETN
