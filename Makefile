@@ -33,11 +33,9 @@ build/cells/%.spice: cells/%.sch cells/xschemrc
 test:
 	$(TCLSH) tests/run.tcl
 
-# signoff gives each planted fault an equal share of -j and runs that fault's
-# corners within that share, so the six faults need 18 for each to run its
-# three corners at once. Every ngspice run is one thread; beyond the core count
-# the runs share the cores.
-SIGNOFF_JOBS ?= 18
+# Every ngspice run is one thread. Jobs beyond the core count only share the
+# cores and stretch each run, so the sign-off runs one job a core.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: all
 	@for config in signoff/*.toml; do \

@@ -5,6 +5,8 @@
 .include spice/cinola.spice
 .include build/ctrl/cinola_ctrl.spice
 .option num_threads=1
+* KLU is about a quarter faster than the default solver on the whole circuit.
+.option klu
 .param code=30 acode=0 en0=0
 
 * SUPPLY, COIL, DUT
