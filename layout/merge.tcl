@@ -1,4 +1,6 @@
 # SETUP
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+namespace import netlist::number
 set cell $env(CELL)
 crashbackups stop
 drc off
@@ -42,15 +44,6 @@ foreach line [split [read $file] \n] {
 }
 close $file
 
-# a SPICE number with its scale suffix (Magic writes 2.8394k)
-proc number {text} {
-    if {![regexp -nocase {^([-+0-9.e]+)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
-        error "merge: '$text' is not a number"
-    }
-    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
-    return [expr {$mantissa * $scale}]
-}
-
 proc add {name net value} {
     upvar $name sums
     if {[dict exists $sums $net]} {
@@ -58,6 +51,9 @@ proc add {name net value} {
     }
     dict set sums $net $value
 }
+
+# MIM PLATES
+set lines [netlist::drop_mim_overlap $lines]
 
 set groups [dict create]
 set order {}
