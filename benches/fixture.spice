@@ -30,8 +30,27 @@ RIN N2 0 {rin}
 .ends cinola_pll
 
 * PADS
-.subckt cinola_pad N
-CPAD N 0 0.5p
+* LG and LR each sit behind the kit's analog pad, sky130_ef_io__analog_esd_pad: five
+* ESD diodes to VDDIO and five to VSSIO, on the corner's vddio and the board ground.
+* The kit's netlist sizes each diode as area=5e13 and pj=1.02e8, in the units of a
+* simulator that scales them by the 1 um grid; ngspice does not, and would put 0.28 F
+* on the pin, so the sizes are restated as 50 um2 and 102 um (a 1 um by 50 um
+* stripe). Its metal5 strap (12 uohm) is left out. CMETAL is the pad's own metal,
+* the 60.8 um bond pad and the 25 um by 82 um P_CORE strap of its LEF taken as
+* metal3 over substrate (12.37 aF/um2, 41 aF/um in the kit's Magic rules). The
+* testbench drives VDDIO from {vddio} as VIO.
+.subckt cinola_pad N VDDIO
+CMETAL N 0 90f
+DN0 0 N sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
+DN1 0 N sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
+DN2 0 N sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
+DN3 0 N sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
+DN4 0 N sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
+DP0 N VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
+DP1 N VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
+DP2 N VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
+DP3 N VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
+DP4 N VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
 .ends cinola_pad
 
 * REFERENCE CURRENT

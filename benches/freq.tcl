@@ -29,10 +29,11 @@ set freq::template {* Cinola freq: carrier at trim code @CODE@, lowest amplitude
 
 * SUPPLY AND COIL
 VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
 XBRD BVDD VDD VSS cinola_board
 XCOIL LG LR cinola_coil
-XPLG LG cinola_pad
-XPLR LR cinola_pad
+XPLG LG VDDIO cinola_pad
+XPLR LR VDDIO cinola_pad
 IAC LR LG dc 0 ac 1
 
 * DUT
@@ -56,7 +57,7 @@ proc freq::deck {code conditions header netlist record {length {}}} {
         set length $stop
     }
     switch -- $conditions {
-        test {set lines ".temp 27\n.param vdd=1.8"}
+        test {set lines ".temp 27\n.param vdd=1.8 vddio=3.3"}
         corner {set lines ""}
         default {error "freq::deck: conditions must be test or corner, not $conditions"}
     }

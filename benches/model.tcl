@@ -79,8 +79,8 @@ proc model::transistor_deck {header netlist folder} {
         ".include \"$header\"" ".include \"$netlist\"" \
         ".include benches/fixture.spice" ".include benches/osc_fixture.spice" ".include spice/coil.spice" \
         ".option num_threads=1" ".param code=$trim acode=0 en0=0" \
-        "VSUP BVDD 0 {vdd}" "XBRD BVDD VDD VSS cinola_board" "XCOIL LG LR cinola_coil" \
-        "XPLG LG cinola_pad" "XPLR LR cinola_pad" "IAC LR LG dc 0 ac 1" \
+        "VSUP BVDD 0 {vdd}" "VIO VDDIO 0 {vddio}" "XBRD BVDD VDD VSS cinola_board" "XCOIL LG LR cinola_coil" \
+        "XPLG LG VDDIO cinola_pad" "XPLR LR VDDIO cinola_pad" "IAC LR LG dc 0 ac 1" \
         "XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}" \
         ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt = 12" "save v(lg) v(lr)"]
     foreach code [concat $fitted $judged] {

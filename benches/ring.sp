@@ -6,10 +6,11 @@
 
 * SUPPLY AND OPEN COIL
 VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
 XBRD BVDD VDD VSS cinola_board
 RCOIL LG LR 1meg
-XPLG LG cinola_pad
-XPLR LR cinola_pad
+XPLG LG VDDIO cinola_pad
+XPLR LR VDDIO cinola_pad
 
 * DUT AND KICK
 * EN is high from DC, so the pair sits at its dead-tank operating point, where its

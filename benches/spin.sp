@@ -7,10 +7,11 @@
 
 * SUPPLY AND COIL
 VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
 XBRD BVDD VDD VSS cinola_board
 XCOIL LG LR cinola_coil eta_chi={eta_chi}
-XPLG LG cinola_pad
-XPLR LR cinola_pad
+XPLG LG VDDIO cinola_pad
+XPLR LR VDDIO cinola_pad
 IAC LR LG dc 0 ac 1
 
 * DUT

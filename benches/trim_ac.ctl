@@ -5,10 +5,11 @@
 * 27 C and 1.8 V, as the trim at test sets it. The carrier at the lowest code sits
 * 1.2 % below the small-signal resonance (osc and freq at tt), so the resonance is
 * scaled by that before it is compared. The deck names its supply VSUP, drives
-* FTRIM from the parameter code, holds EN high at DC when en0 = 1, and has IAC across
-* the coil. The corner's supply and temperature return at the end.
+* FTRIM from the parameter code and its I/O supply VIO, holds EN high at DC when
+* en0 = 1, and has IAC across the coil. The corner's supply and temperature return at the end.
 save v(lg) v(lr)
 let trim_vdd = @vsup[dc]
+let trim_vddio = @vio[dc]
 let trim_lo = 0
 let trim_hi = 63
 let trim_step = 0
@@ -29,6 +30,7 @@ while trim_step < 9
   alterparam code = $&trim_mid
   alterparam en0 = 1
   alterparam vdd = 1.8
+  alterparam vddio = 3.3
   reset
   option temp = 27
   ac lin 201 350e6 650e6
@@ -66,5 +68,6 @@ echo "trim_code = $&trim_code"
 alterparam code = $&trim_code
 alterparam en0 = 0
 alterparam vdd = $&trim_vdd
+alterparam vddio = $&trim_vddio
 reset
 .endc

@@ -4,8 +4,9 @@
 * PD is released at tpd; CLK runs at 50 MHz from t = 0.
 .subckt cinola_wake BVDD LG LR code=30 acode=0 tpd=20n tend=10
 XBRD BVDD VDD VSS cinola_board
-XPLG LG cinola_pad
-XPLR LR cinola_pad
+VIO VDDIO 0 {vddio}
+XPLG LG VDDIO cinola_pad
+XPLR LR VDDIO cinola_pad
 
 * CODES
 VF0 F0 0 {vdd * codebit(code, 0)}
