@@ -40,10 +40,11 @@ RG LG G {rgate}
 save v(lg) v(lr)
 ac lin 801 300e6 700e6
 let rseries = @r.xcoil.r1[resistance]
+let lseries = @l.xcoil.l1[inductance]
 let w = 2 * pi * frequency
-let ycore = 1 / (v(lg) - v(lr)) - 1 / (rseries + j(w * 10n))
+let ycore = 1 / (v(lg) - v(lr)) - 1 / (rseries + j(w * lseries))
 let zcore = 1 / ycore
-let xloop = imag(zcore) + w * 10n
+let xloop = imag(zcore) + w * lseries
 meas ac fres when xloop = 0 cross = 1
 let rcore = real(zcore)
 meas ac rneg find rcore when xloop = 0 cross = 1

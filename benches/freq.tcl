@@ -11,6 +11,11 @@ namespace eval freq {
     variable window 200e-9   ;# carrier taken over the end of the run
     variable lowest 0
     variable highest 63
+    variable started 0.02    ;# least tank amplitude (V) that counts as oscillating
+    variable ratio_guess 0.985  ;# carrier over small-signal resonance, first guess
+
+    # small-signal resonances already found, by code
+    variable resonances [dict create]
 }
 
 # DECK TEMPLATE
@@ -50,8 +55,43 @@ wrdata @RECORD@ v(lg) v(lr)
 .end
 }
 
-proc freq::deck {code conditions header netlist record {length {}}} {
+# The small-signal resonance of the same circuit with EN held high, at test
+# conditions. It is found whether or not the tank starts at that code.
+set freq::ac_template {* Cinola freq: small-signal resonance at trim code @CODE@, lowest amplitude code
+.include "@HEADER@"
+@CONDITIONS@
+.include "@NETLIST@"
+.include benches/fixture.spice
+.include benches/osc_fixture.spice
+.include spice/coil.spice
+.option num_threads=1
+.param code=@CODE@ acode=0 en0=1
+
+* SUPPLY AND COIL
+VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
+XBRD BVDD VDD VSS cinola_board
+XCOIL LG LR cinola_coil
+XPLG LG VDDIO cinola_pad
+XPLR LR VDDIO cinola_pad
+IAC LR LG dc 0 ac 1
+
+* DUT
+XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
+
+.control
+save v(lg) v(lr)
+ac lin 301 350e6 650e6
+let admittance = imag(1 / (v(lg) - v(lr)))
+meas ac resonance when admittance = 0 cross = 1
+echo "resonance_hz = $&resonance"
+.endc
+.end
+}
+
+proc freq::deck {code conditions header netlist record {length {}} {analysis tran}} {
     variable template
+    variable ac_template
     variable stop
     if {$length eq ""} {
         set length $stop
@@ -64,8 +104,13 @@ proc freq::deck {code conditions header netlist record {length {}}} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "freq::deck: trim code $code is not an integer from 0 to 63"
     }
+    switch -- $analysis {
+        tran {set text $template}
+        ac {set text $ac_template}
+        default {error "freq::deck: analysis must be tran or ac, not $analysis"}
+    }
     return [string map [list @CODE@ $code @CONDITIONS@ $lines @HEADER@ $header \
-        @NETLIST@ $netlist @RECORD@ $record @STOP@ $length] $template]
+        @NETLIST@ $netlist @RECORD@ $record @STOP@ $length] $text]
 }
 
 # RESULTS
@@ -81,12 +126,19 @@ proc freq::errors {text} {
     return $found
 }
 
+# A tank that has not started still rings from the enable kick or the
+# solver's noise, so a carrier needs an amplitude as well as crossings.
 proc freq::carrier {record} {
     variable window
+    variable started
     set data [wave::read $record]
     set time [wave::column $data time]
     set tank [wave::subtract [wave::column $data v(lg)] [wave::column $data v(lr)]]
     set end [lindex $time end]
+    set amplitude [wave::amplitude $time $tank [expr {$end - $window}] $end]
+    if {$amplitude < $started} {
+        error [format "the tank did not start (%.3g V over the last %.0f ns)" $amplitude [expr {1e9 * $window}]]
+    }
     return [wave::frequency $time $tank [expr {$end - $window}] $end]
 }
 
@@ -112,15 +164,17 @@ proc freq::check_code {result} {
 proc freq::figures {result corner_frequency} {
     return [list \
         [format "dev_pct = %.4f" [deviation_pct $corner_frequency]] \
+        [format "trim_dev_pct = %.4f" [deviation_pct [dict get $result freq]]] \
         [format "trim_code = %d" [dict get $result code]] \
         [format "f_trim_mhz = %.4f" [expr {1e-6 * [dict get $result freq]}]] \
         [format "f_corner_mhz = %.4f" [expr {1e-6 * $corner_frequency}]] \
-        [format "calls = %d" [expr {[dict get $result calls] + 1}]]]
+        [format "calls = %d" [expr {[dict get $result calls] + 1}]] \
+        [format "carrier_ratio = %.5f" [dict get $result ratio]]]
 }
 
 # SIMULATION
 
-proc freq::simulate {name code conditions {length {}}} {
+proc freq::run {name code conditions length analysis} {
     global env
     set folder $env(SIGNOFF_DIR)
     set deck [file join $folder $name.sp]
@@ -128,7 +182,7 @@ proc freq::simulate {name code conditions {length {}}} {
     set record [file join $folder $name.dat]
     file delete -force $record
     set channel [open $deck w]
-    puts -nonewline $channel [deck $code $conditions $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $record $length]
+    puts -nonewline $channel [deck $code $conditions $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $record $length $analysis]
     close $channel
 
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
@@ -143,6 +197,11 @@ proc freq::simulate {name code conditions {length {}}} {
         set reason [expr {[llength $found] ? [lindex $found 0] : $message}]
         error "freq: $name (trim code $code) failed: $reason; see $log"
     }
+    return [list $text $record $log]
+}
+
+proc freq::simulate {name code conditions {length {}}} {
+    lassign [run $name $code $conditions $length tran] text record log
     if {[catch {carrier $record} frequency]} {
         error "freq: $name (trim code $code) gave no frequency: $frequency; see $log"
     }
@@ -151,6 +210,55 @@ proc freq::simulate {name code conditions {length {}}} {
 
 proc freq::trial {code} {
     return [simulate trim_$code $code test]
+}
+
+proc freq::resonance {code} {
+    variable resonances
+    if {![dict exists $resonances $code]} {
+        lassign [run ac_$code $code test {} ac] text record log
+        if {![regexp -line {^resonance_hz = (\S+)$} $text -> frequency]
+                || ![string is double -strict $frequency] || $frequency <= 0} {
+            error "freq: ac_$code (trim code $code) gave no resonance; see $log"
+        }
+        dict set resonances $code $frequency
+    }
+    return [dict get $resonances $code]
+}
+
+proc freq::scaled {ratio code} {
+    return [expr {$ratio * [resonance $code]}]
+}
+
+# The search runs on the small-signal resonance, which every code has, scaled
+# by a first guess of the large-signal offset. One carrier at the code found
+# gives the offset itself, the search is repeated with it, and the carriers of
+# the code found and of its neighbour across the target decide. Only codes a
+# trim can end on must start.
+proc freq::search {lowest highest target} {
+    variable ratio_guess
+    set coarse [trim::search [list freq::scaled $ratio_guess] $lowest $highest $target]
+    set first [dict get $coarse code]
+    set carriers [dict create $first [trial $first]]
+    set ratio [expr {[dict get $carriers $first] / [resonance $first]}]
+    set fine [trim::search [list freq::scaled $ratio] $lowest $highest $target]
+    set code [dict get $fine code]
+    if {![dict exists $carriers $code]} {
+        dict set carriers $code [trial $code]
+    }
+    set side [expr {[dict get $carriers $code] > $target ? 1 : -1}]
+    set neighbour [expr {$code + $side}]
+    if {$neighbour >= $lowest && $neighbour <= $highest && ![dict exists $carriers $neighbour]} {
+        dict set carriers $neighbour [trial $neighbour]
+    }
+    set best {}
+    dict for {candidate frequency} $carriers {
+        if {$best eq "" || abs($frequency - $target) < abs([dict get $carriers $best] - $target)} {
+            set best $candidate
+        }
+    }
+    set calls [expr {[dict size $freq::resonances] + [dict size $carriers]}]
+    return [dict create code $best freq [dict get $carriers $best] calls $calls \
+        at_end [expr {$best == $lowest || $best == $highest}] ratio $ratio]
 }
 
 proc freq::main {} {
@@ -169,7 +277,7 @@ proc freq::main {} {
     variable lowest
     variable highest
     variable target
-    set result [trim::search freq::trial $lowest $highest $target]
+    set result [search $lowest $highest $target]
     set code [check_code $result]
 
     # corner supply and temperature

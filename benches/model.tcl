@@ -43,10 +43,10 @@ proc model::coil {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.param\s+rcoil=([0-9.eE+-]+)\s+rloop=([0-9.eE+-]+)} $text -> rcoil rloop]} {
-        error "model: no rcoil and rloop in $path"
+    if {![regexp -line {^\.param\s+lcoil=([0-9.]+)n\s+rcoil=([0-9.eE+-]+)\s+rloop=([0-9.eE+-]+)} $text -> nano rcoil rloop]} {
+        error "model: no lcoil, rcoil and rloop in $path"
     }
-    if {![regexp -line {^L1\s+LG\s+N1\s+\{([0-9.]+)n\s} $text -> nano]} {
+    if {![regexp -line {^L1\s+LG\s+N1\s+\{lcoil\s} $text]} {
         error "model: no coil inductance in $path"
     }
     return [list [expr {$rcoil + $rloop}] [expr {$nano * 1e-9}]]

@@ -28,10 +28,11 @@ reset
 ac lin 401 400e6 600e6
 * coil and on-die loop resistance, as the deck's parameters set them
 let rseries = @r.xcoil.r1[resistance]
+let lseries = @l.xcoil.l1[inductance]
 let w = 2 * pi * frequency
-let ycore = 1 / (v(lg) - v(lr)) - 1 / (rseries + j(w * 10n))
+let ycore = 1 / (v(lg) - v(lr)) - 1 / (rseries + j(w * lseries))
 let zcore = 1 / ycore
-let xloop = imag(zcore) + w * 10n
+let xloop = imag(zcore) + w * lseries
 meas ac fres when xloop = 0 cross = 1
 let rcore = real(zcore)
 meas ac rneg find rcore when xloop = 0 cross = 1

@@ -17,11 +17,11 @@ proc carrier::deck {code temp vdd header netlist record} {
         }
     }
     set text [freq::deck $code test $header $netlist $record]
-    set conditions ".temp 27\n.param vdd=1.8\n"
+    set conditions ".temp 27\n.param vdd=1.8 vddio=3.3\n"
     if {[string first $conditions $text] < 0} {
         error "carrier: the freq deck no longer sets its test conditions as expected"
     }
-    return [string map [list $conditions ".temp $temp\n.param vdd=$vdd\n"] $text]
+    return [string map [list $conditions ".temp $temp\n.param vdd=$vdd vddio=3.3\n"] $text]
 }
 
 proc carrier::points {} {

@@ -28,7 +28,7 @@ test coil-read {series resistance and inductance from the bench coil} -body {
 
 test coil-garbled {a coil file without its parameters fails} -body {
     model::coil [write_case coil_garbled.spice "* no parameters\nL1 LG N1 10n\n"]
-} -returnCodes error -match glob -result {*no rcoil and rloop*}
+} -returnCodes error -match glob -result {*no lcoil, rcoil and rloop*}
 
 # At resonance of an ideal tank the core must cancel the coil's admittance.
 test steady-cancels-coil {the steady admittance is minus the coil's} -body {

@@ -305,7 +305,7 @@ test detector-no-runs {a folder without sample runs fails} -body {
 
 test carrier-deck {the point's temperature and supply replace the test conditions} -body {
     set text [carrier::deck 24 -40 1.62 header.spice cells.spice t.dat]
-    list [string first ".temp -40\n.param vdd=1.62\n" $text] [string first ".temp 27" $text] \
+    list [string first ".temp -40\n.param vdd=1.62 vddio=3.3\n" $text] [string first ".temp 27" $text] \
         [regexp -line {^\.param code=24 } $text]
 } -match glob -result {[1-9]* -1 1}
 
