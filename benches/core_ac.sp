@@ -2,6 +2,7 @@
 .include benches/fixture.spice
 .include spice/coil.spice
 .option num_threads=1
+.param code=63
 
 * SUPPLY AND COIL
 VSUP BVDD 0 {vdd}

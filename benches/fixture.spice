@@ -10,10 +10,6 @@ LVSS 0 NVSS 1n
 RVSS NVSS VSS 0.2
 .ends cinola_board
 
-* WIRING ESTIMATES
-* M1's gate resistance: 100 poly fingers of 5 um contacted at one end, plus
-* their contacts. Capacitance-only extraction misses it, so it stays in every run.
-.param rgate=6
 
 * DETECTOR REFERENCES
 * VTHN at 0.6 VDD keeps the peak follower inside its oxide at the trough and in
@@ -64,3 +60,10 @@ RS IREF 0 1meg
 * CODE BIT
 * A digital input pin driven through 1 kohm; bit n of the integer code.
 .func codebit(c, n) {floor(c / 2**n) - 2 * floor(c / 2**(n + 1))}
+
+* WIRING ESTIMATES
+* The tank loop's wiring at a trim code, wiring_loop(code), and M1's gate
+* resistance rgate, which a capacitance-only extraction misses, are written by the
+* core's layout script from its geometry in the kit's sheet and cut parameters,
+* so they follow the corner.
+.include build/layout/cinola_core_wiring.spice

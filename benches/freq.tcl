@@ -29,6 +29,7 @@ set freq::template {* Cinola freq: carrier at trim code @CODE@, lowest amplitude
 .include benches/fixture.spice
 .include benches/osc_fixture.spice
 .include spice/coil.spice
+@POINT@
 .option num_threads=1
 .param code=@CODE@ acode=0 en0=0
 
@@ -64,6 +65,7 @@ set freq::ac_template {* Cinola freq: small-signal resonance at trim code @CODE@
 .include benches/fixture.spice
 .include benches/osc_fixture.spice
 .include spice/coil.spice
+@POINT@
 .option num_threads=1
 .param code=@CODE@ acode=0 en0=1
 
@@ -110,7 +112,25 @@ proc freq::deck {code conditions header netlist record {length {}} {analysis tra
         default {error "freq::deck: analysis must be tran or ac, not $analysis"}
     }
     return [string map [list @CODE@ $code @CONDITIONS@ $lines @HEADER@ $header \
-        @NETLIST@ $netlist @RECORD@ $record @STOP@ $length] $text]
+        @NETLIST@ $netlist @RECORD@ $record @STOP@ $length @POINT@ [point]] $text]
+}
+
+# A row's own coil and wiring (its at = {...}) reach a command bench only in
+# the header and the environment, and the coil model would set them again, so
+# they are repeated after it.
+proc freq::point {} {
+    global env
+    set lines {}
+    foreach name {lcoil rcoil rloop} {
+        set key SIGNOFF_[string toupper $name]
+        if {[info exists env($key)]} {
+            if {![regexp {^[0-9.eE+-]+[a-zA-Z]*$} $env($key)]} {
+                error "freq: $key is '$env($key)', not a value"
+            }
+            lappend lines ".param $name=$env($key)"
+        }
+    }
+    return [join $lines \n]
 }
 
 # RESULTS

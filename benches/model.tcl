@@ -38,18 +38,17 @@ proc model::bias {code} {
     return [expr {double($fingers) / $base_fingers}]
 }
 
-# Series resistance and inductance of the bench coil, read from its model.
-proc model::coil {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\.param\s+lcoil=([0-9.]+)n\s+rcoil=([0-9.eE+-]+)\s+rloop=([0-9.eE+-]+)} $text -> nano rcoil rloop]} {
-        error "model: no lcoil, rcoil and rloop in $path"
+# Series resistance and inductance of the bench coil, as the transistor run
+# printed them at its corner (the loop wiring follows the corner's sheets).
+proc model::coil {text} {
+    if {![regexp -line {^coil_ohm = ([-+0-9.eE]+)$} $text -> resistance] || ![string is double -strict $resistance]
+            || ![regexp -line {^coil_h = ([-+0-9.eE]+)$} $text -> inductance] || ![string is double -strict $inductance]} {
+        error "model: the transistor run printed no coil_ohm and coil_h"
     }
-    if {![regexp -line {^L1\s+LG\s+N1\s+\{lcoil\s} $text]} {
-        error "model: no coil inductance in $path"
+    if {$resistance <= 0 || $inductance <= 0} {
+        error "model: coil of $resistance ohm and $inductance H is not a coil"
     }
-    return [list [expr {$rcoil + $rloop}] [expr {$nano * 1e-9}]]
+    return [list $resistance $inductance]
 }
 
 # Admittance that the core must show for the coil to hold a steady carrier.
@@ -82,7 +81,9 @@ proc model::transistor_deck {header netlist folder} {
         "VSUP BVDD 0 {vdd}" "VIO VDDIO 0 {vddio}" "XBRD BVDD VDD VSS cinola_board" "XCOIL LG LR cinola_coil" \
         "XPLG LG VDDIO cinola_pad" "XPLR LR VDDIO cinola_pad" "IAC LR LG dc 0 ac 1" \
         "XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt = 12" "save v(lg) v(lr)"]
+        ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt = 12" "save v(lg) v(lr)" \
+        "let coil_ohm = @r.xcoil.r1\[resistance\]" "let coil_h = @l.xcoil.l1\[inductance\]" \
+        "echo \"coil_ohm = \$&coil_ohm\"" "echo \"coil_h = \$&coil_h\""]
     foreach code [concat $fitted $judged] {
         lappend lines "alterparam acode = $code" "alterparam en0 = 0" "reset" \
             "tran 25p [format %g $stop] 0 25p" "wrdata [file join $folder transistor_$code.dat] v(lg) v(lr)"
@@ -179,11 +180,12 @@ proc model::small_signal {record frequency resistance inductance} {
 
 # MODEL RUNS
 
-proc model::model_deck {osdi parameters runs folder} {
+proc model::model_deck {osdi parameters runs folder resistance inductance} {
     variable model_stop
-    set lines [list "* Cinola model: Verilog-A core and the bench coil" ".include spice/coil.spice" \
+    set lines [list "* Cinola model: Verilog-A core and the bench coil" \
         ".option num_threads=1" ".param eta=0 start=0.1" ".model core cinola_core $parameters" \
-        "NCORE LG 0 core bias={bias}" ".param bias=1" "XCOIL LG 0 cinola_coil eta_chi={eta}" \
+        "NCORE LG 0 core bias={bias}" ".param bias=1" \
+        [format "LCOIL LG NCOIL {%.6g * (1 + eta)}" $inductance] [format "RCOIL NCOIL 0 %.6g" $resistance] \
         ".ic v(lg)={start}" ".control" "pre_osdi $osdi" "set wr_singlescale" "set wr_vecnames" \
         "set numdgt = 12" "save v(lg)"]
     foreach run $runs {
@@ -255,10 +257,12 @@ proc model::main {} {
     }
     set folder $env(SIGNOFF_DIR)
     file copy -force [file join $env(SPICE_USERINIT_DIR) .spiceinit] [file join $folder .spiceinit]
-    lassign [coil spice/coil.spice] resistance inductance
 
     # transistors
     run_deck transistor [transistor_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder]
+    set channel [open [file join $folder transistor.log] r]
+    lassign [coil [read $channel]] resistance inductance
+    close $channel
     set measured {}
     foreach code [concat $fitted $judged] {
         dict set measured $code [carrier [file join $folder transistor_$code.dat] $stop $window]
@@ -302,7 +306,7 @@ proc model::main {} {
         lappend offsets $x
         lappend runs [list sweep_$index [bias $low] [expr {-0.5 * $::model::peak * $x / (1 + $x * $x)}] $a_low]
     }
-    run_deck model [model_deck $osdi $parameters $runs $folder]
+    run_deck model [model_deck $osdi $parameters $runs $folder $resistance $inductance]
 
     set codes {}
     for {set code 0} {$code <= 15} {incr code} {

@@ -36,7 +36,7 @@ while trim_step < 9
   ac lin 201 350e6 650e6
   let trim_y = imag(1 / (v(lg) - v(lr)))
   meas ac trim_f when trim_y = 0 cross = 1
-  let trim_f = trim_f / 1.012
+  let trim_f = trim_f / 1.0165
   if trim_step = 0
     let trim_flo = trim_f
   else

@@ -31,10 +31,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 model=cap_mim_m3_1 W=11.12 
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l8 sig_type=std_logic lab=LR}
 T {22 units: 5.63 pF; C_s = 2.5 pF keeps the wake-up charge low} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CF model=cap_mim_m3_1 W=11.12 L=11.12 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CF model=cap_mim_m3_1 W=11.12 L=11.12 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l9 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l10 sig_type=std_logic lab=LR}
-T {6 units: 1.54 pF fixed; centres the trim of the drawn tank, whose wiring adds about 2 pF} 720 50 0 0 0.2 0.2 {}
+T {2 units: 0.51 pF fixed; centres the trim of the drawn tank for 9 to 11 nH} 720 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CLR model=cap_mim_m3_1 W=27.76 L=27.76 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 0 {name=l11 sig_type=std_logic lab=LR}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l12 sig_type=std_logic lab=VDD}
@@ -93,17 +93,17 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l45 sig_type=std_logic lab=FB0}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l46 sig_type=std_logic lab=FTRIM0}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CA0 model=cap_mim_m3_1 W=6.27 L=6.27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CA0 model=cap_mim_m3_1 W=7.96 L=7.96 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 370 0 0 {name=l49 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 430 0 0 {name=l50 sig_type=std_logic lab=XA0}
-T {1 unit of 83 fF LG side} 200 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 400 0 0 {name=MSW0 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {1 unit of 133 fF LG side: 63 codes span 9 to 11 nH at every corner} 200 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 400 0 0 {name=MSW0 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l51 sig_type=std_logic lab=XA0}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l52 sig_type=std_logic lab=FTRIM0}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l53 sig_type=std_logic lab=XB0}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=CB0 model=cap_mim_m3_1 W=15.43 L=15.43 MF=1 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 400 0 0 {name=CB0 model=cap_mim_m3_1 W=19.77 L=19.77 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 370 0 0 {name=l55 sig_type=std_logic lab=XB0}
 C {devices/lab_pin.sym} 780 430 0 0 {name=l56 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 450 0 0 0.2 0.2 {}
@@ -127,17 +127,17 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l67 sig_type=std_logic lab=FB1}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l68 sig_type=std_logic lab=FTRIM1}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA1 model=cap_mim_m3_1 W=6.27 L=6.27 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CA1 model=cap_mim_m3_1 W=7.96 L=7.96 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 0 {name=l71 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l72 sig_type=std_logic lab=XA1}
-T {2 x 83 fF LG side} 200 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 600 0 0 {name=MSW1 L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {2 x 133 fF LG side} 200 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 600 0 0 {name=MSW1 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l73 sig_type=std_logic lab=XA1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l74 sig_type=std_logic lab=FTRIM1}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l75 sig_type=std_logic lab=XB1}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CB1 model=cap_mim_m3_1 W=15.43 L=15.43 MF=2 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CB1 model=cap_mim_m3_1 W=19.77 L=19.77 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 780 570 0 0 {name=l77 sig_type=std_logic lab=XB1}
 C {devices/lab_pin.sym} 780 630 0 0 {name=l78 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 650 0 0 0.2 0.2 {}
@@ -161,17 +161,17 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l89 sig_type=std_logic lab=FB2}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l90 sig_type=std_logic lab=FTRIM2}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CA2 model=cap_mim_m3_1 W=6.27 L=6.27 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CA2 model=cap_mim_m3_1 W=7.96 L=7.96 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 260 770 0 0 {name=l93 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 830 0 0 {name=l94 sig_type=std_logic lab=XA2}
-T {4 x 83 fF LG side} 200 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 800 0 0 {name=MSW2 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4 x 133 fF LG side} 200 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 800 0 0 {name=MSW2 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l95 sig_type=std_logic lab=XA2}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l96 sig_type=std_logic lab=FTRIM2}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l97 sig_type=std_logic lab=XB2}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=CB2 model=cap_mim_m3_1 W=15.43 L=15.43 MF=4 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=CB2 model=cap_mim_m3_1 W=19.77 L=19.77 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 780 770 0 0 {name=l99 sig_type=std_logic lab=XB2}
 C {devices/lab_pin.sym} 780 830 0 0 {name=l100 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 850 0 0 0.2 0.2 {}
@@ -195,17 +195,17 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l111 sig_type=std_logic lab=FB3}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l112 sig_type=std_logic lab=FTRIM3}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=6.27 L=6.27 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1000 0 0 {name=CA3 model=cap_mim_m3_1 W=7.96 L=7.96 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 970 0 0 {name=l115 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1030 0 0 {name=l116 sig_type=std_logic lab=XA3}
-T {8 x 83 fF LG side} 200 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1000 0 0 {name=MSW3 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {8 x 133 fF LG side} 200 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1000 0 0 {name=MSW3 L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l117 sig_type=std_logic lab=XA3}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l118 sig_type=std_logic lab=FTRIM3}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l119 sig_type=std_logic lab=XB3}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=15.43 L=15.43 MF=8 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1000 0 0 {name=CB3 model=cap_mim_m3_1 W=19.77 L=19.77 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 970 0 0 {name=l121 sig_type=std_logic lab=XB3}
 C {devices/lab_pin.sym} 780 1030 0 0 {name=l122 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1050 0 0 0.2 0.2 {}
@@ -229,17 +229,17 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l133 sig_type=std_logic lab=FB4}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l134 sig_type=std_logic lab=FTRIM4}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1200 0 0 {name=CA4 model=cap_mim_m3_1 W=6.27 L=6.27 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1200 0 0 {name=CA4 model=cap_mim_m3_1 W=7.96 L=7.96 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1170 0 0 {name=l137 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1230 0 0 {name=l138 sig_type=std_logic lab=XA4}
-T {16 x 83 fF LG side} 200 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1200 0 0 {name=MSW4 L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {16 x 133 fF LG side} 200 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1200 0 0 {name=MSW4 L=0.5 W=1280 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l139 sig_type=std_logic lab=XA4}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l140 sig_type=std_logic lab=FTRIM4}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l141 sig_type=std_logic lab=XB4}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1200 0 0 {name=CB4 model=cap_mim_m3_1 W=15.43 L=15.43 MF=16 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1200 0 0 {name=CB4 model=cap_mim_m3_1 W=19.77 L=19.77 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1170 0 0 {name=l143 sig_type=std_logic lab=XB4}
 C {devices/lab_pin.sym} 780 1230 0 0 {name=l144 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1250 0 0 0.2 0.2 {}
@@ -263,17 +263,17 @@ C {devices/lab_pin.sym} 20 1370 0 1 {name=l155 sig_type=std_logic lab=FB5A}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l156 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1400 0 0 {name=CA5A model=cap_mim_m3_1 W=6.27 L=6.27 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1400 0 0 {name=CA5A model=cap_mim_m3_1 W=7.96 L=7.96 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1370 0 0 {name=l159 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1430 0 0 {name=l160 sig_type=std_logic lab=XA5A}
-T {16 x 83 fF LG side} 200 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1400 0 0 {name=MSW5A L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {16 x 133 fF LG side} 200 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1400 0 0 {name=MSW5A L=0.5 W=1280 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1370 0 1 {name=l161 sig_type=std_logic lab=XA5A}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l162 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 540 1430 0 1 {name=l163 sig_type=std_logic lab=XB5A}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1400 0 0 {name=CB5A model=cap_mim_m3_1 W=15.43 L=15.43 MF=16 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1400 0 0 {name=CB5A model=cap_mim_m3_1 W=19.77 L=19.77 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1370 0 0 {name=l165 sig_type=std_logic lab=XB5A}
 C {devices/lab_pin.sym} 780 1430 0 0 {name=l166 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1450 0 0 0.2 0.2 {}
@@ -297,17 +297,17 @@ C {devices/lab_pin.sym} 20 1570 0 1 {name=l177 sig_type=std_logic lab=FB5B}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l178 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CA5B model=cap_mim_m3_1 W=6.27 L=6.27 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1600 0 0 {name=CA5B model=cap_mim_m3_1 W=7.96 L=7.96 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1570 0 0 {name=l181 sig_type=std_logic lab=LG}
 C {devices/lab_pin.sym} 260 1630 0 0 {name=l182 sig_type=std_logic lab=XA5B}
-T {16 x 83 fF LG side} 200 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1600 0 0 {name=MSW5B L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {16 x 133 fF LG side} 200 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1600 0 0 {name=MSW5B L=0.5 W=1280 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1570 0 1 {name=l183 sig_type=std_logic lab=XA5B}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l184 sig_type=std_logic lab=FTRIM5}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l185 sig_type=std_logic lab=XB5B}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l186 sig_type=std_logic lab=VSS}
-T {5 V oxide: off terminals swing to VDD + 1.5 V} 460 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1600 0 0 {name=CB5B model=cap_mim_m3_1 W=15.43 L=15.43 MF=16 spiceprefix=X}
+T {5 V oxide: off terminals swing to VDD + 1.5 V; 8 fingers a unit keep the bank loss low} 460 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1600 0 0 {name=CB5B model=cap_mim_m3_1 W=19.77 L=19.77 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1570 0 0 {name=l187 sig_type=std_logic lab=XB5B}
 C {devices/lab_pin.sym} 780 1630 0 0 {name=l188 sig_type=std_logic lab=LR}
 T {6x LG side: on terminals swing A/7, junctions above -0.3 V} 720 1650 0 0 0.2 0.2 {}

@@ -9,22 +9,22 @@ set bias_b_length 11.0       ;# RXB, 10 kohm: XB follows LR's step at EN in 80 n
 set bias_b_legs 4
 set tank_side 11.12          ;# tank unit, 0.256 pF
 set clr_side 27.76           ;# CLR unit, 1.56 pF, 4 x 4
-set ca_side 6.27             ;# trim unit, LG side
-set cb_side 15.43            ;# trim unit, LR side
-set tank_rows {ABFBABFBABFBAB DABDABDBADABDA}
+set ca_side 7.96             ;# trim unit, LG side, 133 fF: 63 codes span 9 to 11 nH at every corner
+set cb_side 19.77            ;# trim unit, LR side, six times the LG side
+set tank_rows {ABDBABFBABDBAB DABDABDBADABDA}
 set bits {4 16 5A 16 5B 16 3 8 2 4 1 2 0 1}
 
 # FLOORPLAN
 set tank_pitch_x 14.15
 set tank_pitch_y 23.92
 set channel 12.4
-set unit_width 17.3
-set row_height 30.6
+set unit_width [expr {$cb_side + 1.87}]
+set row_height [expr {$cb_side + 15.18}]
 set bank_y 112.0
 set lg_spine {-22.0 -2.0}
-set lr_spine {228.4 248.4}
 set s_bus {-16.0 -11.0}
 set units_x -48.9
+set lr_spine [list [expr {$units_x + 16 * $unit_width + 0.5}] [expr {$units_x + 16 * $unit_width + 20.5}]]
 set bank_x -78.9
 
 proc um {value} {format %.3f [expr {round($value * 200) / 200.0}]}
@@ -133,30 +133,32 @@ proc res_pad {x y} {
 }
 
 # TRIM UNIT
-# LG-side MIM, 5 V switch of four 10 um fingers, LR-side MIM
+# LG-side MIM, 5 V switch of eight 10 um fingers, LR-side MIM
 load cinola_trim_unit
 box 0 0 0 0
-place SW nfet_g5v0d10v5 {w 10 l 0.5 nf 4 viagb 100} 3.0 6.6
-place CA cap_mim_m3_1 [list w $ca_side l $ca_side] 10.15 8.6
+set sw_x 3.6
+place SW nfet_g5v0d10v5 {w 10 l 0.5 nf 8 viagb 100} $sw_x 6.6
+place CA cap_mim_m3_1 [list w $ca_side l $ca_side] 12.4 8.6
 place CB cap_mim_m3_1 [list w $cb_side l $cb_side] [expr {($cb_side + 1.86) / 2.0}] [expr {14.2 + $cb_side / 2.0 + 0.2}]
-foreach i {0 1 2 3 4} {
-    set xs [expr {3.0 + ($i - 2) * 0.79}]
+for {set i 0} {$i <= 8} {incr i} {
+    set xs [expr {$sw_x + ($i - 4) * 0.79}]
     if {$i % 2} {stripe_via $xs 2.7 4.5} else {stripe_via $xs 8.1 9.9}
 }
-rect m1 1.585 1.21 4.415 1.44
+set gate_half [expr {1.415 + 2 * 0.79}]
+rect m1 [expr {$sw_x - $gate_half}] 1.21 [expr {$sw_x + $gate_half}] 1.44
 rect m1 0 0.45 $unit_width 0.8
-rect m2 0.8 2.6 14.4 4.6
-rect m2 0.8 8.0 14.4 10.0
-rect m3 12.9 2.6 14.215 5.3
-rect via2 13.0 2.7 14.1 4.5
+rect m2 0.25 2.6 15.6 4.6
+rect m2 0.25 8.0 15.6 10.0
+rect m3 14.3 2.6 15.615 5.3
+rect via2 14.4 2.7 15.5 4.5
 rect m4 1.5 11.2 4.5 14.8
 rect m3 1.5 11.2 4.5 13.0
 rect via3 1.6 11.4 2.8 12.8
 rect via2 3.2 11.4 4.4 12.8
 rect m2 3.2 9.0 4.4 12.9
-rect m4 6.6 11.3 12.2 13.7
-rect via4 6.8 12.0 12.0 13.5
-rect m5 6.5 5.6 12.3 13.8
+rect m4 9.6 11.3 15.2 13.7
+rect via4 9.8 12.0 15.0 13.5
+rect m5 9.5 5.6 15.3 13.8
 
 # TOP
 load cinola_core
@@ -218,8 +220,8 @@ for {set k 0} {$k <= 4} {incr k} {
         rect m4 [lindex $s_bus 0] $y1 $tank_right $y2
         rect via3 0 [expr {$y1 + 0.3}] $tank_right [expr {$y2 - 0.3}]
     } else {
-        set y1 [expr {$base + 2.3}]
-        set y2 [expr {$base + $channel - 2.3}]
+        set y1 [expr {$base + 3.3}]
+        set y2 [expr {$base + $channel - 3.3}]
         rect m3 0 $y1 [lindex $lr_spine 1] $y2
         rect m4 0 $y1 [lindex $lr_spine 1] $y2
         rect via3 0 [expr {$y1 + 0.3}] $tank_right [expr {$y2 - 0.3}]
@@ -246,14 +248,14 @@ foreach {bit units} $bits {
     # rails along the row
     rect m1 [expr {$bank_x - 5.0}] [expr {$y0 + 0.45}] [expr {$last + $unit_width}] [expr {$y0 + 0.8}]
     via1 [expr {$bank_x - 4.6}] [expr {$y0 + 0.495}] [expr {$bank_x - 3.4}] [expr {$y0 + 0.755}]
-    rect m3 $bank_x [expr {$y0 + 14.2}] [lindex $lr_spine 1] [expr {$y0 + 30.03}]
-    rect m4 [lindex $lr_spine 0] [expr {$y0 + 15.0}] [lindex $lr_spine 1] [expr {$y0 + 29.0}]
-    rect via3 [expr {[lindex $lr_spine 0] + 0.2}] [expr {$y0 + 15.2}] [expr {[lindex $lr_spine 0] + 3.0}] [expr {$y0 + 28.8}]
-    rect via4 [expr {[lindex $lr_spine 0] + 3.6}] [expr {$y0 + 15.0}] [expr {[lindex $lr_spine 1] - 0.3}] [expr {$y0 + 29.0}]
+    rect m3 $bank_x [expr {$y0 + 14.2}] [lindex $lr_spine 1] [expr {$y0 + $cb_side + 14.6}]
+    rect m4 [lindex $lr_spine 0] [expr {$y0 + 15.0}] [lindex $lr_spine 1] [expr {$y0 + $cb_side + 13.57}]
+    rect via3 [expr {[lindex $lr_spine 0] + 0.2}] [expr {$y0 + 15.2}] [expr {[lindex $lr_spine 0] + 3.0}] [expr {$y0 + $cb_side + 13.37}]
+    rect via4 [expr {[lindex $lr_spine 0] + 3.6}] [expr {$y0 + 15.0}] [expr {[lindex $lr_spine 1] - 0.3}] [expr {$y0 + $cb_side + 13.57}]
     rect m5 $units_x [expr {$y0 + 5.6}] [expr {max($last + 13.0, [lindex $lg_spine 1])}] [expr {$y0 + 13.8}]
-    rect m1 [expr {$bank_x + 2.055}] [expr {$y0 + 1.21}] [expr {$last + 4.415}] [expr {$y0 + 1.44}]
-    rect m2 [expr {$bank_x + 26.4}] [expr {$y0 + 2.6}] [expr {$last + 14.4}] [expr {$y0 + 4.6}]
-    rect m2 [expr {$bank_x + 27.6}] [expr {$y0 + 8.0}] [expr {$last + 14.4}] [expr {$y0 + 10.0}]
+    rect m1 [expr {$bank_x + 2.055}] [expr {$y0 + 1.21}] [expr {$last + $sw_x + $gate_half}] [expr {$y0 + 1.44}]
+    rect m2 [expr {$bank_x + 26.4}] [expr {$y0 + 2.6}] [expr {$last + 15.6}] [expr {$y0 + 4.6}]
+    rect m2 [expr {$bank_x + 27.6}] [expr {$y0 + 8.0}] [expr {$last + 15.6}] [expr {$y0 + 10.0}]
 
     # inverter: FTRIM in, FB out
     lassign [inverter MI$bit 0.5 1.0 [expr {$bank_x + 2.2}] [expr {$y0 + 3.0}] 4.0] gate_y yp
@@ -466,7 +468,7 @@ rect m3 $clr_x1 -48.0 [expr {$clr_x1 + 4.0}] [expr {$clr_y1 - 1.2}]
 # tracks
 foreach {net y1 y2} $tracks {
     set x1 [dict get {VDD -92.0 VSS -94.5 LR 35.0 EN 2.5 ENB 3.9} $net]
-    set x2 [dict get {VDD 254.0 VSS 216.0 LR 236.4 EN 63.0 ENB 22.0} $net]
+    set x2 [dict get [list VDD [expr {[lindex $lr_spine 1] + 5.6}] VSS 216.0 LR [expr {[lindex $lr_spine 0] + 8.0}] EN 63.0 ENB 22.0] $net]
     rect m3 $x1 $y1 $x2 $y2
 }
 rect via2 [expr {$bank_x - 4.6}] -50.9 [expr {$bank_x - 3.4}] -49.1
@@ -490,11 +492,49 @@ foreach {net layer x1 y1 x2 y2} [list \
 }
 
 # LOOP AND GATE RESISTANCE
-# Capacitance-only extraction misses both, so they are estimated from the drawn
-# geometry for the benches' rloop and rgate. Sheet (ohm a square) and cut (ohm)
-# values are those of the kit's Magic extraction rules in sky130A.tech.
-array set sheet {m2 0.125 m3 0.047 m4 0.047 m5 0.029 poly 48.2}
-array set contact {licon 152.0 mcon 9.3 via1 4.5 via2 3.41 via3 3.41 via4 0.38 mimcc 4.5}
+# Capacitance-only extraction misses both, so they are taken from the drawn
+# geometry as sums of squares and cuts, each weighted by the kit's own sheet or
+# cut parameter (rm2 to rm5, rp1, rcp1, rcl1, rcvia to rcvia4), which every
+# corner's rescap file sets. The MIM plate contact is a via3 cut. The
+# expressions go to build/layout/cinola_core_wiring.spice for the benches; the
+# figures printed here are their values at the kit's typical, high and low sheets.
+array set kit_typical {rm2 0.125 rm3 0.047 rm4 0.047 rm5 0.0285 rp1 48.2 rcp1 145.28 rcl1 9.3 rcvia 4.5 rcvia2 3.41 rcvia3 3.41 rcvia4 0.38}
+array set kit_high {rm2 0.139 rm3 0.0533 rm4 0.0533 rm5 0.03361 rp1 53.52 rcp1 213.88 rcl1 18.61 rcvia 11.85 rcvia2 6.623 rcvia3 6.623 rcvia4 0.7377}
+array set kit_low {rm2 0.111 rm3 0.0407 rm4 0.0407 rm5 0.02339 rp1 44 rcp1 61.28 rcl1 3.91 rcvia 2.75 rcvia2 1.373 rcvia3 1.373 rcvia4 0.1224}
+
+# A resistance is a dict of kit parameter to its weight (squares, or 1 / cuts).
+proc ohm {parameter weight} {dict create $parameter $weight}
+proc sum {args} {
+    set total [dict create]
+    foreach term $args {
+        dict for {parameter weight} $term {
+            dict set total $parameter [expr {([dict exists $total $parameter] ? [dict get $total $parameter] : 0.0) + $weight}]
+        }
+    }
+    return $total
+}
+proc scaled {term factor} {
+    set result [dict create]
+    dict for {parameter weight} $term {
+        dict set result $parameter [expr {$weight * $factor}]
+    }
+    return $result
+}
+proc value {term sheets} {
+    upvar $sheets kit
+    set total 0.0
+    dict for {parameter weight} $term {
+        set total [expr {$total + $weight * $kit($parameter)}]
+    }
+    return $total
+}
+proc expression {term} {
+    set parts {}
+    foreach parameter [lsort [dict keys $term]] {
+        lappend parts [format "%.6g*%s" [dict get $term $parameter] $parameter]
+    }
+    return "([join $parts { + }])"
+}
 
 # cuts that Magic draws in a contact area: border, size and space of each kind
 proc cuts {kind width height} {
@@ -504,28 +544,30 @@ proc cuts {kind width height} {
     set ny [expr {int(($height - 2 * $border + $space) / ($size + $space))}]
     return [expr {max($nx, 1) * max($ny, 1)}]
 }
+proc cut {kind width height} {
+    set parameter [dict get {via1 rcvia via2 rcvia2 via3 rcvia3 via4 rcvia4 mimcc rcvia3} $kind]
+    ohm $parameter [expr {1.0 / [cuts $kind $width $height]}]
+}
 proc plate {side} {
     expr {2.0 * $side * $side + 0.19 * 4 * $side}
 }
 
 # Branch currents follow the capacitances: CF, C1 in series with C2, and the
-# bank at code 63 (every unit on). Parallel branches add as sum (C_k / C)^2 R_k.
+# bank's units that are on. Parallel branches add as sum (C_k / C)^2 R_k.
 set unit [plate $tank_side]
-set c_f [expr {16 * $unit}]
+set c_f [expr {[regexp -all F [join $tank_rows {}]] * 2 * $unit}]
+set f_units [expr {round($c_f / $unit)}]
 set c_12 [expr {18 * $unit * 22 * $unit / (40 * $unit)}]
 set c_trim [expr {[plate $ca_side] * [plate $cb_side] / ([plate $ca_side] + [plate $cb_side])}]
-set c_bank [expr {63 * $c_trim}]
-set c_sum [expr {$c_f + $c_12 + $c_bank}]
 
 # Both spines from the pins to their taps: each stretch carries the share of
 # the taps beyond it.
 proc ladder {pin taps width} {
-    global sheet
-    set loss 0.0
+    set loss [dict create]
     set left 1.0
     set here $pin
     foreach {y share} $taps {
-        set loss [expr {$loss + 2 * abs($y - $here) * $sheet(m5) / $width * $left * $left}]
+        set loss [sum $loss [ohm rm5 [expr {2 * abs($y - $here) / $width * $left * $left}]]]
         set left [expr {$left - $share}]
         set here $y
     }
@@ -534,71 +576,133 @@ proc ladder {pin taps width} {
 set pin_y [expr {$bank_y - 2.0}]
 set spine_width [expr {[lindex $lg_spine 1] - [lindex $lg_spine 0]}]
 
-# array: LR on metal3 and metal4, LG on two metal5 strips of 3 um; loads spread
-# along a rail fed from the far end lose as R / 3
-set r_lr [expr {$tank_right * $sheet(m3) / (2 * ($channel - 4.6))}]
-set r_lg [expr {$tank_right * $sheet(m5) / 6.0}]
-set r_channel [expr {($r_lr + $r_lg) / 3.0}]
+# array: LR on metal3 and metal4 in the middle of each P channel, each row's LG
+# plates on the one 3 um metal5 strip beside it; loads spread along a rail fed
+# from the far end lose as R / 3
+set lr_width [expr {$channel - 6.6}]
+set r_lr [sum [ohm rm3 [expr {$tank_right / $lr_width / 2.0}]] [ohm rm4 [expr {$tank_right / $lr_width / 2.0}]]]
+set r_lr [scaled $r_lr 0.5]
+set r_strip [ohm rm5 [expr {$tank_right / 3.0}]]
 set taps {}
-set r_rails 0.0
-foreach {k share} {4 0.25 2 0.5 0 0.25} {
+set r_rails [dict create]
+foreach {k share rows} {4 0.25 1 2 0.5 2 0 0.25 1} {
     lappend taps [expr {$k * $tank_pitch_y + $channel / 2.0}] $share
-    set r_rails [expr {$r_rails + $share * $share * $r_channel}]
+    set row_share [expr {$share / $rows}]
+    set r_rails [sum $r_rails [scaled $r_lr [expr {$share * $share / 3.0}]] \
+        [scaled $r_strip [expr {$rows * $row_share * $row_share / 3.0}]]]
 }
-set r_array [expr {$r_rails + [ladder $pin_y $taps $spine_width]}]
+# each rail's stretch from the array's end to the LR spine carries its whole
+# share, on metal3 and metal4 in parallel
+set feed [expr {([lindex $lr_spine 0] - $tank_right) / $lr_width / 4.0}]
+foreach share {0.25 0.5 0.25} {
+    set r_rails [sum $r_rails [ohm rm3 [expr {$feed * $share * $share}]] [ohm rm4 [expr {$feed * $share * $share}]]]
+}
+set r_array [sum $r_rails [ladder $pin_y $taps $spine_width]]
 set stub [expr {$channel / 2.0 + $tank_half_h}]
-set r_unit [expr {$contact(via4) / [cuts via4 4.6 1.3] \
-    + $contact(mimcc) / [cuts mimcc [expr {$tank_side - 0.39}] [expr {$tank_side - 0.39}]] \
-    + 2 * $sheet(m4) * $stub / 5.0}]
+set r_unit [sum [cut via4 4.6 1.3] [cut mimcc [expr {$tank_side - 0.39}] [expr {$tank_side - 0.39}]] \
+    [ohm rm4 [expr {2 * $stub / 5.0}]]]
 
 # bank: per unit the LG via4, both plate contacts and the XA and XB via stacks;
 # per row the metal3 LR band to its spine and the metal5 LG strip from its spine
-set r_cell [expr {$contact(via4) / [cuts via4 5.2 1.5] + $contact(mimcc) / [cuts mimcc 5.88 5.88] \
-    + $contact(mimcc) / [cuts mimcc 15.04 15.04] + $contact(via3) / [cuts via3 1.2 1.4] \
-    + $contact(via2) / [cuts via2 1.2 1.4] + $contact(via2) / [cuts via2 1.1 1.8]}]
-set taps {}
-set r_rows 0.0
+set r_cell [sum [cut via4 5.2 1.5] [cut mimcc [expr {$ca_side - 0.39}] [expr {$ca_side - 0.39}]] \
+    [cut mimcc [expr {$cb_side - 0.39}] [expr {$cb_side - 0.39}]] [cut via3 1.2 1.4] \
+    [cut via2 1.2 1.4] [cut via2 1.1 1.8]]
+set band_height [expr {$cb_side + 0.4}]
+set rows {}
 set row 0
 foreach {bit units} $bits {
-    set share [expr {double($units) / 63}]
     set span [expr {$units * $unit_width}]
-    set band [expr {([lindex $lr_spine 0] - $units_x - $span + $span / 3.0) * $sheet(m3) / 15.83}]
-    set strip [expr {abs($units_x + $span / 2.0 - [lindex $lg_spine 1]) * $sheet(m5) / 8.2}]
-    set r_rows [expr {$r_rows + $share * $share * ($band + $strip + $r_cell / $units)}]
-    lappend taps [expr {$bank_y + $row * $row_height + 15.0}] $share
+    set band [ohm rm3 [expr {([lindex $lr_spine 0] - $units_x - $span + $span / 3.0) / $band_height}]]
+    set strip [ohm rm5 [expr {abs($units_x + $span / 2.0 - [lindex $lg_spine 1]) / 8.2}]]
+    lappend rows [string index $bit 0] $units [sum $band $strip [scaled $r_cell [expr {1.0 / $units}]]] \
+        [expr {$bank_y + $row * $row_height + 15.0}]
     incr row
 }
-set r_bank [expr {$r_rows + [ladder $pin_y $taps $spine_width]}]
 
-# rloop = (s_F + s_12)^2 R_array + s_F^2 R_unit / 16 + s_12^2 R_unit (1/18 + 1/22) + s_bank^2 R_bank
-set s_f [expr {$c_f / $c_sum}]
-set s_12 [expr {$c_12 / $c_sum}]
-set s_bank [expr {$c_bank / $c_sum}]
-set rloop [expr {pow($s_f + $s_12, 2) * $r_array + $s_f * $s_f * $r_unit / 16 \
-    + $s_12 * $s_12 * $r_unit * (1.0 / 18 + 1.0 / 22) + $s_bank * $s_bank * $r_bank}]
+# rloop at one trim code: only the rows of the bits that are on carry current.
+# With every unit of C_trim, the bank's share is code C_trim / C_sum, so
+# rloop = (C_A / C_sum)^2 R_A + (C_trim / C_sum)^2 (sum_r (n_r b_r)^2 R_r
+#   + sum_k L_k (sum_{j >= k} n_j b_j)^2)
+# with C_A = CF + C1 C2 / (C1 + C2), n_r the units of row r, b_r its bit of the
+# code and L_k the spine stretch to the k-th row from the pin.
+set c_a [expr {$c_f + $c_12}]
+set r_a [sum $r_array [scaled $r_unit [expr {pow($c_f / $c_a, 2) / $f_units}]] \
+    [scaled $r_unit [expr {pow($c_12 / $c_a, 2) * (1.0 / 18 + 1.0 / 22)}]]]
+set stretches {}
+set here $pin_y
+foreach {bit units r y} [lsort -stride 4 -index 3 -real $rows] {
+    lappend stretches [list $bit $units $r [ohm rm5 [expr {2 * abs($y - $here) / $spine_width}]]]
+    set here $y
+}
+
+proc loop_at {code} {
+    global c_a c_trim r_a stretches
+    set c_sum [expr {$c_a + $code * $c_trim}]
+    set loop [scaled $r_a [expr {pow($c_a / $c_sum, 2)}]]
+    set beyond 0
+    foreach row [lreverse $stretches] {
+        lassign $row bit units r stretch
+        if {($code >> $bit) & 1} {
+            set loop [sum $loop [scaled $r [expr {pow($units * $c_trim / $c_sum, 2)}]]]
+            incr beyond $units
+        }
+        set loop [sum $loop [scaled $stretch [expr {pow($beyond * $c_trim / $c_sum, 2)}]]]
+    }
+    return $loop
+}
+
+# the same in SPICE, of the deck's trim code
+proc loop_expression {} {
+    global c_a c_trim r_a stretches
+    set sum "([format %.6g $c_a] + c * [format %.6g $c_trim])"
+    set parts [list "[expression $r_a] * ([format %.6g $c_a] / $sum)**2"]
+    set beyond {}
+    foreach row [lreverse $stretches] {
+        lassign $row bit units r stretch
+        set on "codebit(c, $bit)"
+        lappend parts "[expression $r] * ($units * $on * [format %.6g $c_trim] / $sum)**2"
+        lappend beyond "$units * $on"
+        lappend parts "[expression $stretch] * (([join $beyond { + }]) * [format %.6g $c_trim] / $sum)**2"
+    }
+    return "{[join $parts { + }]}"
+}
 
 # gate: 160 poly fingers of 5 um, each contacted at one end (R_sq W / 3 L) through
 # one licon, mcon and via1 on its head; eight metal2 straps fed at their centres
 # through via2 (R / 12); the metal3 column from G carries one eighth more at each strap
-set r_finger [expr {$sheet(poly) * 5.0 / 0.15 / 3.0 + $contact(licon) + $contact(mcon) + $contact(via1)}]
+set r_finger [sum [ohm rp1 [expr {5.0 / 0.15 / 3.0}]] [ohm rcp1 1.0] [ohm rcl1 1.0] [ohm rcvia 1.0]]
 set strap_length [expr {39 * 0.48 + 0.4}]
-set r_strap [expr {$sheet(m2) * $strap_length / 0.73 / 12.0 + $contact(via2) / [cuts via2 4.0 0.28]}]
+set r_strap [sum [ohm rm2 [expr {$strap_length / 0.73 / 12.0}]] [cut via2 4.0 0.28]]
 set taps {}
 for {set k 3} {$k >= 0} {incr k -1} {
     set y [expr {$m1_y0 + $k * $m1_pitch}]
     lappend taps [expr {$y + 3.07}] [expr {$y - 3.07}]
 }
-set r_column 0.0
+set r_column [dict create]
 set above [expr {$m1_y1 + 9.0}]
 set fed 8
 foreach y $taps {
-    set r_column [expr {$r_column + ($above - $y) * $sheet(m3) / 4.2 * pow($fed / 8.0, 2)}]
+    set r_column [sum $r_column [ohm rm3 [expr {($above - $y) / 4.2 * pow($fed / 8.0, 2)}]]]
     set above $y
     incr fed -1
 }
-set rgate [expr {$r_finger / 160 + $r_strap / 8 + $r_column}]
-puts [format "rloop_ohm = %.3f" $rloop]
-puts [format "rgate_ohm = %.3f" $rgate]
+set rgate [sum [scaled $r_finger [expr {1.0 / 160}]] [scaled $r_strap [expr {1.0 / 8}]] $r_column]
+
+set channel [open cinola_core_wiring.spice w]
+puts $channel "* Tank loop and M1 gate wiring of cinola_core, written by layout/cinola_core.tcl"
+puts $channel "* from the drawn geometry in the kit's sheet and cut parameters; the loop's"
+puts $channel "* share of each branch follows the trim code c, and codebit() is the fixture's."
+puts $channel ".func wiring_loop(c) [loop_expression]"
+puts $channel ".param rgate={[expression $rgate]}"
+close $channel
+foreach {corner sheets} {typical kit_typical high kit_high low kit_low} {
+    set values {}
+    foreach code {0 16 32 48 63} {
+        lappend values [format "%d: %.3f" $code [value [loop_at $code] $sheets]]
+    }
+    puts [format "rloop_%s_ohm at codes %s" $corner [join $values {, }]]
+    puts [format "rgate_%s_ohm = %.3f" $corner [value $rgate $sheets]]
+}
 
 gds write cinola_core
 quit -noprompt

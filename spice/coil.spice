@@ -4,8 +4,8 @@
 * 10 nH with Q = 30 at 500 MHz: R = 2 pi 500 MHz 10 nH / 30 = 1.047 ohm.
 * rcoil moves Q over the datasheet's coil range (1.571 ohm is Q 20, 0.698 ohm Q 45).
 * lcoil moves the inductance over the datasheet's coil range (9 to 11 nH).
-* rloop is the on-die tank loop's wiring, which a capacitance-only extraction misses.
-.param lcoil=10n rcoil=1.047 rloop=0.25
+* rloop is the on-die tank loop's wiring at the deck's trim code (benches/fixture.spice).
+.param lcoil=10n rcoil=1.047 rloop={wiring_loop(code)}
 * The spin sample scales L by (1 + eta chi'), Electron Spin Resonance detectors
 * from 400 MHz to 360 GHz, section 1.3: L_chi = L + L eta chi'.
 .subckt cinola_coil LG LR eta_chi=0

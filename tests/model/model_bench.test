@@ -21,14 +21,18 @@ test bias-range {a code outside 0 to 15 fails} -body {
 
 # COIL AND STEADY STATE
 
-test coil-read {series resistance and inductance from the bench coil} -body {
-    lassign [model::coil [file join $root spice coil.spice]] resistance inductance
-    list [format %.3f $resistance] [format %.3e $inductance]
-} -result {1.297 1.000e-08}
+test coil-read {series resistance and inductance as the transistor run printed them} -body {
+    lassign [model::coil "Circuit: x\ncoil_ohm = 1.5443\ncoil_h = 9e-09\nNo. of Data Rows : 5\n"] resistance inductance
+    list [format %.4f $resistance] [format %.3e $inductance]
+} -result {1.5443 9.000e-09}
 
-test coil-garbled {a coil file without its parameters fails} -body {
-    model::coil [write_case coil_garbled.spice "* no parameters\nL1 LG N1 10n\n"]
-} -returnCodes error -match glob -result {*no lcoil, rcoil and rloop*}
+test coil-garbled {a run that printed no coil fails} -body {
+    model::coil "coil_ohm = 1.2\ncoil_h = nan\n"
+} -returnCodes error -match glob -result {*printed no coil_ohm and coil_h*}
+
+test coil-negative {a coil of negative resistance fails} -body {
+    model::coil "coil_ohm = -1.2\ncoil_h = 1e-8\n"
+} -returnCodes error -match glob -result {*is not a coil*}
 
 # At resonance of an ideal tank the core must cancel the coil's admittance.
 test steady-cancels-coil {the steady admittance is minus the coil's} -body {
