@@ -11,7 +11,8 @@ plan, the C rows from the review of the first circuits, the F rows from the
 review of release 0.1, whose long runs the benches now repeat, and the B rows
 from an independent read of the rebuilt buffer, given the specification, the
 plan and the buffer, which worked its cases with decks of its own. B1 and B2
-were shown by those decks and then by the project's benches.
+were shown by those decks and then by the project's benches. The G row comes
+from a review of the open-coil runs with the clamp patch.
 
 .. list-table::
    :header-rows: 1
@@ -72,14 +73,9 @@ were shown by those decks and then by the project's benches.
        the clamp the stale node cannot resolve at the first decision, FLAG
        stays preset and READY never rises, so a live tank fails
        wake_amplitude at every corner (fault detector_clamp). With the coil
-       open the same patch ends in TIMEOUT, which is right, so the entry
-       against dead_tank_ready (detector_clamp_dead) is no longer caught
-       and is listed as a miss in signoff/pending. Stale levels that the
-       first decision reads as low (up to 0.80 V at tt and 1.15 V at
-       ff_hot, bench cmp_first) were tried with the patch on an open coil
-       too: the bleed takes the node below DETT within five decisions and
-       READY needs six, so each timed out
-       (doc/notes/controller-arming.rst).
+       open, dead starts the node just below the level where the first
+       decision flips, and the same patch raises READY at ff_hot (fault
+       detector_clamp_dead, G1).
    * - R6
      - An NMOS follower driven straight from LG runs out of headroom at the
        highest code and carries body effect.
@@ -294,3 +290,19 @@ were shown by those decks and then by the project's benches.
        (doc/notes/controller-arming.rst).
      - logic (row logic_bench, with tanks as fast as top showed); top at
        every corner; faults detector_clamp and ctrl_sync
+   * - G1
+     - With the hold-node clamp left out and the coil open, a stale node just
+       below the level where the first decision flips (1.165 to 1.19 V at
+       ff_hot) reads low at that decision, the count arms, the node stays
+       above DETT for six decisions and READY rises 210.6 ns after release.
+       The dead bench started the node at 1.6 V only, and the levels tried
+       by hand stopped about 50 mV short of the flip, so the planted fault
+       was listed as not caught.
+     - blocks fault detector_clamp_dead
+     - No circuit change. The clamp is the only guard against a false READY
+       from a stale hold node. dead finds the flip at each corner by
+       bisection of short runs to the first decision and wakes the macro
+       from 6.25 and 12.5 mV below it (from 1.6 V where nothing flips), with
+       steps of up to 2 ns (doc/notes/controller-arming.rst).
+     - dead at every corner (rows dead_tank_ready, dead_tank_timeout); fault
+       detector_clamp_dead (READY at 210.65 ns at ff_hot)

@@ -83,41 +83,102 @@ starting at 1.6 V):
 
 In the CI run of commit 49d3ef7 (extracted core, bias and detector) top woke at
 250.8 ns (tt), 271.5 ns (ss_cold) and 270.7 ns (ff_hot), and the detector_clamp patch
-read 100 % on wake_amplitude at every corner. With the coil open the same patch now
-ends in TIMEOUT, because the stale node never resolves low, so the fault entry against
-dead_tank_ready (detector_clamp_dead) is no longer caught. It stays listed in
-signoff/pending; the design is not made to misbehave on a dead tank to catch it.
+read 100 % on wake_amplitude at every corner. With the coil open and the hold node
+at 1.6 V the same patch ends in TIMEOUT, because that node never resolves low at
+the first decision. A lower stale level does raise READY, as the next section shows.
 
 An open coil with the clamp left out
 ------------------------------------
 
-The dead bench starts the hold node at 1.6 V. Whether some other stale level, one
-that the first decision reads as low, would let the clamp patch raise READY on an
-open coil was tried with the patch applied to a copy of the project (dead,
-extracted core, bias and patched detector, one `signoff sim` each, the `.ic` of the
-hold node changed by hand):
+Without the clamp a stale hold node raises READY on an open coil when two things
+hold. The first decision must read the node low, so that the count arms, and after
+EN the node must stay above DETT for six decisions while the 8 uA bleed lowers it
+(by about 0.06 V a clock period at ff_hot). A higher node stays up longer, so the
+worst case lies just below the level where the first decision flips.
 
-- tt, 0.83 V (the lowest code's reading at the end of top at tt): the first
-  decision does not resolve and reads high; FLAG reads high until the bleed takes
-  the node below DETT (0.65 V) about 145 ns after release, the count arms on the
-  first low decision after that, and the node settles at 0.47 to 0.58 V, below
-  DETT. TIMEOUT at 990.9 ns, no READY.
-- tt, 0.75 V: the first decision reads low and arms the count; FLAG then reads
-  high for about 35 ns after EN (two decisions) and low from there on. TIMEOUT at
-  990.9 ns, no READY.
-- ff_hot, 0.98 V (the lowest code's reading at ff_hot): armed at the first
-  decision, high for about 40 ns after EN. TIMEOUT at 990.7 ns.
-- ff_hot, 1.10 V and 1.15 V: armed at the first decision, high from about 70 to
-  145 ns and 70 to 165 ns after release, four and five decisions. TIMEOUT at
-  990.7 ns in both.
+What was wrong
+~~~~~~~~~~~~~~
 
-After EN the 8 uA bleed lowers the hold node by about 0.05 V (tt) and 0.06 V
-(ff_hot) a clock period, and the count needs six high decisions in a row, so a
-false READY would need a node that reads low at the first decision yet stays above
-DETT for six periods. At tt that is above about 0.93 V against the 0.80 V that
-still reads low; at ff_hot about 1.19 V against 1.15 V, one decision short (these
-two thresholds are estimates from the slopes of the runs above). With an open coil
-the missing clamp therefore cannot raise READY, and the fault entry against
-dead_tank_ready (detector_clamp_dead) stays listed as not caught. The margin is one
-decision at ff_hot; the clamp remains the hold node's defence, and its loss is
-caught on a live tank by wake_amplitude at every corner.
+The dead bench started the hold node at 1.6 V only, and the lower levels tried by
+hand with the patch (0.75 and 0.83 V at tt, 0.98, 1.10 and 1.15 V at ff_hot) all
+timed out. The highest of them came from cmp_first, whose 50 mV steps put the flip
+at ff_hot between 1.15 and 1.20 V, and a false READY was estimated to need about
+1.19 V, one decision more than 1.15 V gave. This note and the pending reason
+concluded that the missing clamp could not raise READY on an open coil. In the
+whole circuit the first decision at ff_hot reads low up to 1.19 V (DETT floats to
+about 1.45 V in these runs, and near the flip the decision resolves up to 10 ns into
+the evaluation, as late as the edge that samples it), so the tried levels stopped
+about 50 mV short of the flip. Runs with the patch at ff_hot (the dead deck with the
+level set by hand, extracted core, bias and patched detector, 300 ns, one ngspice
+run each, without KLU):
+
+================  ===============================  ===================
+Hold node         First decision                   READY after release
+================  ===============================  ===================
+1.150, 1.160 V    low, resolved by 69.5 ns         none in the run
+1.165 to 1.180 V  low, resolved by 69.5 ns         210.6 ns
+1.190 V           low, resolved at the 70 ns edge  210.6 ns
+1.200 V           unresolved at the edge, high     none in the run
+================  ===============================  ===================
+
+Bench
+~~~~~
+
+The dead bench (benches/dead.sp) now finds the flip at each corner from its own
+short runs, which stop at 71 ns, just after the edge that samples the first
+decision. A level reads low when FLAG is below half the supply there. The first
+short run starts from 1.6 V. If that reads low, nothing flips in the range and the
+macro wakes from 1.6 V. Otherwise the interval from 0 to 1.6 V is halved eight
+times, which gives the highest level that reads low (first_low_v) to 6.25 mV, and
+the macro wakes from 6.25 mV and 12.5 mV below it. The second level is there
+because at first_low_v itself the decision can resolve after the sampling edge.
+At ff_hot with the patch, 1.2 V reads low at 71 ns in the bench, but the 300 ns run
+from 1.2 V above kept FLAG high through the edge and did not arm. The bench
+prints every first decision, first_low_v and each wake-up level (hold_v).
+meas/post_dead.tcl takes the earliest READY and the latest TIMEOUT over the
+wake-ups.
+
+Nothing oscillates with the coil open, so the wake-ups take steps of up to 2 ns
+with KLU in place of 50 ps. The step is then set by the supply ringing after each
+clock edge (about 100 points a clock period), so a larger limit gains nothing. The
+whole bench with the patch at ff_hot, run again with 50 ps steps in the short runs
+and the wake-ups (one ngspice run of the deck that signoff wrote), read every
+search level alike, found first_low_v at 1.2 V and raised READY at 210.68 ns from
+both levels, against 210.67 and 210.65 ns with 2 ns steps. With the clamp at tt the
+former bench (50 ps, from 1.6 V) timed out at 990.86 ns and the new one at
+990.85 ns. KLU in place of the default solver cuts the clamped bench at ff_hot from
+90.8 to 68.8 CPU seconds (one ngspice run each of the deck that signoff wrote), with
+the same first decision and TIMEOUT at 990.70 ns in both.
+
+Runs of the new bench (`signoff sim signoff/cinola.toml dead --corner ...`,
+extracted core, bias and detector; the patched detector in a copy of the project
+with tests/faults/detector_clamp.patch applied and rebuilt):
+
+========  ========  ===========  ===============  ========  ==========
+Detector  Corner    first_low_v  Levels           ready_ns  timeout_ns
+========  ========  ===========  ===============  ========  ==========
+clamped   tt        1.6 V        1.6 V            none      990.85
+clamped   ss_cold   1.6 V        1.6 V            none      991.56
+clamped   ff_hot    1.6 V        1.6 V            none      990.70
+patched   tt        0.81875 V    0.8125, 0.80625  none      990.85
+patched   ss_cold   0.4875 V     0.48125, 0.475   none      991.55
+patched   ff_hot    1.2 V        1.19375, 1.1875  210.65    none
+========  ========  ===========  ===============  ========  ==========
+
+"none" means the output never rose in the 1.2 us run, which the bench reports as
+1179.85 ns. With the clamp the hold node is at VSS before the first decision from
+any starting level, so every level reads low, READY never rises and TIMEOUT comes
+at 991 ns. The clamped detector from the patched detector's worst level gives the
+same: ff_hot from 1.1875 V (the dead deck with the level set by hand, one ngspice
+run) times out at 990.70 ns and READY never rises.
+
+With the clamp one corner costs 83 to 97 CPU seconds (one short run and one
+wake-up, the user time of `signoff sim`, of which about 13 s is signoff's own
+preparation), where the former bench took 203 s at tt. With the patch, nine short
+runs and two wake-ups, it costs 155 s at ff_hot, 166 s at ss_cold and 206 s at tt.
+
+With the patch the count arms from a stale level just below the flip and READY
+rises 210.65 ns after release at ff_hot, so detector_clamp_dead is caught on
+dead_tank_ready. The controller cannot tell a stale high reading from a live one
+once a first decision has read low, so the clamp is the only guard against a false
+READY from a stale hold node.

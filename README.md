@@ -182,11 +182,14 @@ Six planted faults (tests/faults/) are run by the sign-off in copies of the proj
 In the CI run five were caught: bias_base_leg (model_frequency 0.394 % at tt, and
 over 0.3 % at two corners), bias_base_leg_startup (startup_margin 1.11 at ff_hot),
 ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp
-(wake_amplitude 100 % at every corner, READY never rises). detector_clamp_dead, the same clamp patch against
-dead_tank_ready, is no longer caught, because an open coil with a stale hold node now
-ends in TIMEOUT as it should, and so do the stale levels that the comparator's first
-decision reads as low (doc/notes/controller-arming.rst); it is listed in
-signoff/pending.
+(wake_amplitude 100 % at every corner, READY never rises). detector_clamp_dead, the
+same clamp patch against dead_tank_ready, was missed there because the dead bench
+started the hold node at 1.6 V only, which with the patch never reads low at the first
+decision. The bench now searches for the level where that decision flips and wakes
+the macro just below it, and with the patch READY rises 210.65 ns after release at
+ff_hot (`signoff sim signoff/cinola.toml dead --corner ff_hot` in a patched copy,
+not yet a CI run). The clamp is therefore the only guard against a false READY from
+a stale hold node (doc/notes/controller-arming.rst).
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
