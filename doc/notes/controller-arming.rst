@@ -108,9 +108,9 @@ concluded that the missing clamp could not raise READY on an open coil. In the
 whole circuit the first decision at ff_hot reads low up to 1.19 V (DETT floats to
 about 1.45 V in these runs, and near the flip the decision resolves up to 10 ns into
 the evaluation, as late as the edge that samples it), so the tried levels stopped
-about 50 mV short of the flip. Runs with the patch at ff_hot (the dead deck with the
-level set by hand, extracted core, bias and patched detector, 300 ns, one ngspice
-run each, without KLU):
+about 50 mV short of the flip. Runs with the patch at ff_hot (the deck that signoff
+writes for dead, with the level set by hand and cut to 300 ns, extracted core, bias
+and patched detector, one ngspice run each, without KLU or signoff's .spiceinit):
 
 ================  ===============================  ===================
 Hold node         First decision                   READY after release
