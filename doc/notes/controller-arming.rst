@@ -166,9 +166,9 @@ patched   ff_hot    1.2 V        1.19375, 1.1875  210.65    none
 ========  ========  ===========  ===============  ========  ==========
 
 "none" means the output never rose in the 1.2 us run, which the bench reports as
-1179.85 ns. With the clamp the hold node is at VSS before the first decision from
-any starting level, so every level reads low, READY never rises and TIMEOUT comes
-at 991 ns. The clamped detector from the patched detector's worst level gives the
+1179.85 ns. With the clamp the hold node is held at VSS through power-down whatever
+its starting level, so the first decision reads low from 1.6 V, READY never rises
+and TIMEOUT comes at 991 ns. The clamped detector from the patched detector's worst level gives the
 same: ff_hot from 1.1875 V (the dead deck with the level set by hand, one ngspice
 run) times out at 990.70 ns and READY never rises.
 
