@@ -188,6 +188,10 @@ C {devices/lab_pin.sym} 1620 1470 0 0 {name=l137 sig_type=std_logic lab=FLAG}
 C {devices/lab_pin.sym} 1580 1500 0 1 {name=l138 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CT model=cap_mim_m3_1 W=20.5 L=20.5 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l141 sig_type=std_logic lab=DETT}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {4 units as the hold capacitor C2 in cinola_det: the pair's gate charge at each strobe then moves DETT as far as DETP} 2440 345 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 2400 660 0 0 {name=CWXP gnd=VSS value=3f m=1}
 C {devices/lab_pin.sym} 2400 650 0 0 {name=lw1 sig_type=std_logic lab=XP}
 C {devices/parax_cap.sym} 2400 720 0 0 {name=CWXT gnd=VSS value=3f m=1}

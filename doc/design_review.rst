@@ -161,6 +161,18 @@ were shown by those decks and then by the project's benches.
      - det ramps the tank from zero in each mismatch sample and prints the
        trip amplitude, which must lie above 20 mV and below 200 mV.
      - det.trip_mv with 16 samples (rows dead_tank_flag and live_tank_flag)
+   * - C4
+     - The trip rows draw mismatch at tt alone. At ff_hot the same seeds trip
+       at 165.0 to 207.6 mV, over live_tank_flag's 200 mV at seed 9, because
+       the input pair's channel charge pulls the hold node (C2) about 10 mV
+       low at each strobe while DETT recovers through its follower.
+     - blocks function
+     - CT in cinola_cmp, four 20.5 um MIM units from DETT to VSS as C2, so the
+       kickback moves both inputs alike. The threshold stays at 100 mV. The
+       trip reads 117.2 to 170.3 mV at ff_hot and 132.5 to 169.5 mV at tt
+       (doc/notes/comparator-trip.rst).
+     - det with 16 samples at tt and at ff_hot (rows dead_tank_flag,
+       live_tank_flag, dead_tank_flag_fast, live_tank_flag_fast)
    * - F1
      - The highest code makes 1.37 to 1.48 V while det drives only 200 mV to
        1.1 V, and the peak follower sees 2.13 to 2.31 V of oxide stress.
