@@ -10,8 +10,8 @@ namespace eval model {
     variable model_stop 400e-9
     variable model_window 200e-9
 
-    # Bias mirror: base of 72 fingers, binary legs of 6, 12, 24 and 48.
-    variable base_fingers 72
+    # Bias mirror: base of 80 fingers, binary legs of 6, 12, 24 and 48.
+    variable base_fingers 80
     variable leg_fingers {6 12 24 48}
 
     # Spin sample: chi_disp(x, peak) of spice/coil.spice, 41 points over five

@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {diode, 10 uA/um: small mirror capacitance} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT0 L=0.5 W=144 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MT0 L=0.5 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=TD0}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {72 diode fingers, 1.35 mA: margin about 1.8 at ff_hot with the loop wiring} 200 50 0 0 0.2 0.2 {}
+T {80 diode fingers, 1.5 mA: margin 1.8 at ff_hot with the loop wiring and the bank at its code} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MSA0 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=TM0}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=EN}

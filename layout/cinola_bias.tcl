@@ -82,7 +82,7 @@ proc finger {leg} {
 # Half of every mirror leg is interleaved evenly, then placed in point-symmetric
 # pairs around the diode, which sits at the centre of the middle row. Spare slots
 # are dummies, and the bleed finger, narrower than the rest, takes a corner.
-set half {MT0 36 MTA0 3 MTA1 6 MTA2 12 MTA3 24 MB 190 MRIREP 1 MRITHR 1}
+set half {MT0 40 MTA0 3 MTA1 6 MTA2 12 MTA3 24 MB 190 MRIREP 1 MRITHR 1}
 set total 0
 foreach {leg count} $half {incr total $count; set placed($leg) 0}
 set sequence {}
@@ -96,7 +96,7 @@ for {set k 1} {$k <= $total} {incr k} {
     lappend sequence $best
 }
 set mirror_rows 5
-set row_length 111
+set row_length 112
 set slots [expr {$mirror_rows * $row_length}]
 set centre [expr {$slots / 2}]
 while {[llength $sequence] < $centre - 1} {lappend sequence DUMMY}

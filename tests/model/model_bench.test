@@ -7,13 +7,13 @@ test bias-lowest {lowest code is the base leg alone} -body {
     model::bias 0
 } -result 1.0
 
-test bias-highest {every leg adds 90 fingers to 72} -body {
+test bias-highest {every leg adds 90 fingers to 80} -body {
     model::bias 15
-} -result 2.25
+} -result 2.125
 
 test bias-bit-order {bit 0 is the 6-finger leg, bit 3 the 48-finger one} -body {
     list [model::bias 1] [model::bias 8]
-} -result {1.0833333333333333 1.6666666666666667}
+} -result {1.075 1.6}
 
 test bias-range {a code outside 0 to 15 fails} -body {
     model::bias 16
