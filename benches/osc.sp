@@ -29,13 +29,22 @@ tran 25p 600n 0 25p
 wrdata osc_low.dat v(lg) v(lr)
 alterparam acode = 15
 reset
-save v(lg) v(lr) v(vdd) v(xosc.s) v(xosc.xbuf.gp) v(xosc.xbuf.gn) v(xosc.ibuf) v(xosc.outn) v(xosc.outp)
-+ v(xosc.xdet.gate) v(xosc.detp) v(xosc.xdet.drain)
+save v(lg) v(lr) v(vdd) v(vss) v(xosc.s) v(xosc.xbuf.gp) v(xosc.xbuf.gn) v(xosc.ibuf) v(xosc.outn) v(xosc.outp)
++ v(xosc.xdet.gate) v(xosc.detp) v(xosc.xdet.drain) v(xosc.iref)
 + v(xosc.ftrim0) v(xosc.ftrim1) v(xosc.ftrim2) v(xosc.ftrim3) v(xosc.ftrim4) v(xosc.ftrim5)
 + v(xosc.xcore.xa0) v(xosc.xcore.xa1) v(xosc.xcore.xa2) v(xosc.xcore.xa3) v(xosc.xcore.xa4) v(xosc.xcore.xa5a) v(xosc.xcore.xa5b)
 + v(xosc.xcore.xb0) v(xosc.xcore.xb1) v(xosc.xcore.xb2) v(xosc.xcore.xb3) v(xosc.xcore.xb4) v(xosc.xcore.xb5a) v(xosc.xcore.xb5b)
 tran 25p 600n 0 25p
 wrdata osc_high.dat v(lg) v(lr)
+
+* MIRROR GATE RIPPLE
+* The mirror's gate, which is also the IREF pin, against the die's VSS, the source
+* of every mirror device.
+let gate_source = v(xosc.iref) - v(vss)
+meas tran gate_top max gate_source from=500n to=600n
+meas tran gate_bottom min gate_source from=500n to=600n
+let gate_ripple_mv = 1e3 * (gate_top - gate_bottom)
+echo "gate_ripple_mv = $&gate_ripple_mv"
 
 * DEVICE STRESS AT THE HIGHEST CODE
 * Trim switches (5 V oxide): worst gate-to-terminal voltage and lowest terminal,

@@ -143,3 +143,7 @@ C {devices/lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {40 uA threshold follower} 720 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 570 0 0 {name=l89 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1040 630 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {gate filter, 4 units, 7.3 pF: carrier on IREF about a quarter} 980 650 0 0 0.2 0.2 {}

@@ -294,3 +294,33 @@ were shown by those decks and then by the project's benches.
        (doc/notes/controller-arming.rst).
      - logic (row logic_bench, with tanks as fast as top showed); top at
        every corner; faults detector_clamp and ctrl_sync
+   * - G17
+     - The frequency-noise estimate left out the bias chain and used the tank
+       formula with the peak amplitude and the coil at the die's temperature:
+       0.100 Hz/rtHz at tt, against 0.234 with the bias chain, the factor of 2
+       and the coil at 27 C.
+     - misreads a stretch row
+     - The tail's noise at 100 kHz (a copy of the mirror, .noise) times df/dI
+       from two transients with IREF 2.5 % apart, added in power to the tank's
+       share; thermal and flicker split by meas/post_noise.tcl
+       (doc/notes/frequency-noise.rst).
+     - noise at every corner (row frequency_noise, fn_flicker_hz);
+       tests/meas/post_noise.test
+   * - G18
+     - At ff_hot the diode XMD's thermal noise (0.428 nA/rtHz in the tail)
+       times 1.10 kHz/uA puts the estimate at 0.494 Hz/rtHz, over 0.3.
+     - misses a stretch row
+     - None in this release. An RC of 1 Mohm is worse than none, 10 Mohm
+       meets it but does not wake, and 10 Mohm with a wake-up bypass met it in a
+       netlist run that is not drawn (doc/attempts/frequency-noise-1.rst to
+       frequency-noise-4.rst).
+     - noise at ff_hot (row frequency_noise, printed as missed)
+   * - G20
+     - The mirror's gate, also the IREF pin, carried 124 mV peak to peak of
+       the carrier at ss_cold, which held the highest code's amplitude about
+       11 % low and let the buffer's swing reach the core's tail.
+     - moves the amplitude law
+     - A 7.3 pF MIM array from the gate to VSS: 16 to 18 mV against the die's
+       VSS at every corner.
+     - osc at ff_hot (row gate_ripple, at most 50 mV); osc, startup, top and
+       ramp rerun with it

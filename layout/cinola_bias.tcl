@@ -215,6 +215,40 @@ foreach fingers $rows {
 }
 set y_top $y
 
+# GATE CAPACITOR
+# A 2 by 2 MIM array from the mirror's gate (IREF) to VSS above the rows. The kit's
+# array joins each column of units only, so the top plates are tied by a bar above
+# it and the bottom plates by a bar below it. Both nets drop on metal4 to straps
+# that reach their columns above the column tops.
+set gate_side 30.0
+set y_iref_strap [expr {$y_top + 2.0}]
+set y_vss_strap [expr {$y_top + 4.5}]
+set x_cap [expr {$x_start + $gate_side + 3.665}]
+set y_cap [expr {$y_top + 6.5 + 3.7 + $gate_side}]
+box [um $x_cap]um [um $y_cap]um [um $x_cap]um [um $y_cap]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CG \
+    {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $gate_side l $gate_side nx 2 ny 2]]
+set low [expr {$y_cap - $gate_side - 2.2}]
+set high [expr {$y_cap + $gate_side + 1.0}]
+set top_columns [list [expr {$x_cap - $gate_side - 2.665}] [expr {$x_cap - 3.055}] \
+    [expr {$x_cap + 0.395}] [expr {$x_cap + $gate_side + 0.005}]]
+set strips [list [expr {$x_cap - 1.72}] [expr {$x_cap - 1.2}] \
+    [expr {$x_cap + $gate_side + 1.34}] [expr {$x_cap + $gate_side + 1.86}]]
+foreach {x1 x2} $top_columns {rect m4 $x1 $high $x2 [expr {$high + 1.5}]}
+foreach {x1 x2} $strips {rect m4 $x1 $low $x2 [expr {$low - 1.5}]}
+set x_right [expr {$x_cap + $gate_side + 3.36}]
+rect m4 [lindex $top_columns 0] [expr {$high + 0.5}] [expr {$x_right + 1.0}] [expr {$high + 1.5}]
+rect m4 [lindex $top_columns 0] [expr {$low - 0.5}] [lindex $strips end] [expr {$low - 1.5}]
+rect m4 $x_right [expr {$high + 1.5}] [expr {$x_right + 1.0}] [expr {$y_iref_strap - 0.5}]
+set x_vss_drop [expr {$x_cap - $gate_side / 2.0}]
+rect m4 [expr {$x_vss_drop - 0.5}] [expr {$low - 1.0}] [expr {$x_vss_drop + 0.5}] [expr {$y_vss_strap - 0.5}]
+rect m4 [expr {$column(IREF) - $column_width(IREF) / 2.0}] [expr {$y_iref_strap - 0.5}] \
+    [expr {$x_right + 1.0}] [expr {$y_iref_strap + 0.5}]
+rect m4 [expr {$column(VSS) - $column_width(VSS) / 2.0}] [expr {$y_vss_strap - 0.5}] \
+    [expr {$x_vss_drop + 0.5}] [expr {$y_vss_strap + 0.5}]
+lappend column_reach(IREF) $y_iref_strap
+lappend column_reach(VSS) $y_vss_strap
+
 # BUSES AND COLUMNS
 foreach {net y_bus x_min x_max} $buses {
     set half_width [expr {[width_of $net] / 2.0}]
