@@ -316,11 +316,11 @@ were shown by those decks and then by the project's benches.
        frequency-noise-4.rst).
      - noise at ff_hot (row frequency_noise, printed as missed)
    * - G20
-     - The mirror's gate, also the IREF pin, carried 124 mV peak to peak of
-       the carrier at ss_cold, which held the highest code's amplitude about
+     - The mirror's gate, also the IREF pin, carried 38 to 40 mV peak to peak
+       of the carrier against the die's VSS (124 mV against ground at ss_cold), which held the highest code's amplitude about
        11 % low and let the buffer's swing reach the core's tail.
      - moves the amplitude law
      - A 7.3 pF MIM array from the gate to VSS: 16 to 18 mV against the die's
        VSS at every corner.
-     - osc at ff_hot (row gate_ripple, at most 50 mV); osc, startup, top and
+     - osc at ff_hot (row gate_ripple, at most 25 mV); osc, startup, top and
        ramp rerun with it

@@ -55,7 +55,9 @@ The IREF figure moves a lot between the corners (0.043 kHz/uA at ss_cold,
 1.25 kHz/uA at ff_hot), which suggests that the core and buffer paths partly cancel.
 
 The mirror's gate, which is also the IREF pin, carried the carrier: 124 mV peak
-to peak against ground at ss_cold (osc, extracted, before the fix), and the
+to peak against ground at ss_cold, most of it the die's VSS bounce, and 38, 38
+and 40 mV against the die's VSS at tt, ss_cold and ff_hot (osc deck at the
+highest code, extracted, before the fix, run with ngspice directly). The
 highest code's amplitude sat about 11 % below its value with the gate decoupled
 (985 against 1114 mV at ss_cold, 938 against 1045 mV at tt).
 
@@ -66,7 +68,7 @@ A 2 by 2 array of 30 um MIM units (7.3 pF) now sits between the mirror's gate an
 VSS, above the mirror rows in layout/cinola_bias.tcl (block area 23,310 to
 37,141 um2). Against the die's VSS the gate then swings 16.1, 15.7 and 18.0 mV
 peak to peak at tt, ss_cold and ff_hot, which the new row gate_ripple holds
-under 50 mV at ff_hot. The pin itself still follows the die's VSS bounce. The capacitor does not filter at
+under 25 mV at ff_hot. The pin itself still follows the die's VSS bounce. The capacitor does not filter at
 100 kHz, so the noise row is still missed at ff_hot.
 
 =======  ======  =====  =======  =====  =====  ===========
