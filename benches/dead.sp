@@ -11,9 +11,10 @@
 * The coil's lead is broken (1 Mohm), so the tank never starts and TIMEOUT must rise
 * instead of READY.
 VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
 LOPEN LG NOPEN 10n
 ROPEN NOPEN LR 1meg
-XTB BVDD LG LR cinola_wake code={code} acode={acode}
+XTB BVDD LG LR VDDIO cinola_wake code={code} acode={acode}
 
 * STALE HOLD STATE
 * The hold node starts where an earlier scan left it, at a level set below.

@@ -111,5 +111,24 @@ end
 echo "m1_oxide_v = $&m1_oxide_v"
 echo "pair_oxide_v = $&pair_oxide_v"
 echo "det_oxide_v = $&det_oxide_v"
+
+* PAD DIODES
+* Least reverse voltage across the ESD diodes of the pads on LG and LR, VDDIO above
+* and VSSIO (the board ground) below; negative is forward.
+let vddio_v = @vio[dc]
+let pad_reverse_v = vddio_v - vecmax(v(lg))
+let reverse = vecmin(v(lg))
+if reverse < pad_reverse_v
+  let pad_reverse_v = reverse
+end
+let reverse = vddio_v - vecmax(v(lr))
+if reverse < pad_reverse_v
+  let pad_reverse_v = reverse
+end
+let reverse = vecmin(v(lr))
+if reverse < pad_reverse_v
+  let pad_reverse_v = reverse
+end
+echo "pad_reverse_v = $&pad_reverse_v"
 .endc
 .end

@@ -13,11 +13,12 @@
 * VDD rises from zero over 500 ns with PD high and is released 100 ns later, so every
 * node that settles slowly in power-down is still moving at the wake-up. The digital
 * inputs and references sit at their full levels from the start, above the rising
-* supply, since no pad or ESD diode is modelled.
+* supply, and the pads on LG and LR sit on VDDIO, which is up before VDD.
 VSUP BVDD 0 dc {vdd} pwl(0 0 500n {vdd})
+VIO VDDIO 0 {vddio}
 XCOIL LG LR cinola_coil
 IAC LR LG dc 0 ac 1
-XTB BVDD LG LR cinola_wake code={code} acode={acode} tpd=600n
+XTB BVDD LG LR VDDIO cinola_wake code={code} acode={acode} tpd=600n
 
 .include benches/trim_ac.ctl
 .control

@@ -11,9 +11,10 @@
 
 * SUPPLY, COIL, DUT
 VSUP BVDD 0 {vdd}
+VIO VDDIO 0 {vddio}
 XCOIL LG LR cinola_coil
 IAC LR LG dc 0 ac 1
-XTB BVDD LG LR cinola_wake code={code} acode={acode}
+XTB BVDD LG LR VDDIO cinola_wake code={code} acode={acode}
 
 .include benches/trim_ac.ctl
 .control

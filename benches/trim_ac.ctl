@@ -3,10 +3,11 @@
 * TRIM SEARCH
 * The bank code whose small-signal resonance with the coil lies nearest 500 MHz at
 * 27 C and 1.8 V, as the trim at test sets it. The carrier at the lowest code sits
-* 1.2 % below the small-signal resonance (osc and freq at tt), so the resonance is
-* scaled by that before it is compared. The deck names its supply VSUP, drives
-* FTRIM from the parameter code and its I/O supply VIO, holds EN high at DC when
-* en0 = 1, and has IAC across the coil. The corner's supply and temperature return at the end.
+* 1.65 % below the small-signal resonance (freq's carrier_ratio, 0.983 to 0.984 at
+* the three corners), so the resonance is scaled by that before it is compared. The
+* deck names its supply VSUP and its I/O supply VIO, drives FTRIM from the parameter
+* code, holds EN high at DC when en0 = 1, and has IAC across the coil. The corner's
+* supplies and temperature return at the end.
 save v(lg) v(lr)
 let trim_vdd = @vsup[dc]
 let trim_vddio = @vio[dc]

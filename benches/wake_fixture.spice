@@ -1,10 +1,9 @@
 * Whole-circuit testbench wrapper: Cinola with its bench sources and loads
 
-* The deck keeps VSUP, the coil and IAC at its own top level for the trim search.
-* PD is released at tpd; CLK runs at 50 MHz from t = 0.
-.subckt cinola_wake BVDD LG LR code=30 acode=0 tpd=20n tend=10
+* The deck keeps VSUP, VIO, the coil and IAC at its own top level for the trim
+* search. PD is released at tpd; CLK runs at 50 MHz from t = 0.
+.subckt cinola_wake BVDD LG LR VDDIO code=30 acode=0 tpd=20n tend=10
 XBRD BVDD VDD VSS cinola_board
-VIO VDDIO 0 {vddio}
 XPLG LG VDDIO cinola_pad
 XPLR LR VDDIO cinola_pad
 

@@ -59,6 +59,7 @@ if {[catch {after_release $time $ready [expr {$vdd / 2}]} t_ready]} {
     puts "settle_pct = 100"
     puts "pll_mv = 0"
     puts "drift_ppm = 1000000"
+    puts "carrier_pct = 100"
     exit 0
 }
 puts [format "ready_ns = %.2f" [expr {1e9 * ($t_ready - $release)}]]
@@ -81,3 +82,4 @@ if {$stop - 200e-9 < $t_ready + 200e-9} {
 set early [wave::frequency $time $tank [expr {$t_ready + 100e-9}] [expr {$t_ready + 200e-9}]]
 set late [wave::frequency $time $tank [expr {$stop - 200e-9}] $stop]
 puts [format "drift_ppm = %.3f" [expr {1e6 * abs($early - $late) / $late}]]
+puts [format "carrier_pct = %.4f" [expr {100.0 * ($late / 500e6 - 1.0)}]]

@@ -59,30 +59,30 @@ proc check {result} {
         [within [dict get $result amp_final_mv] [expr {300 * hypot(1, 0.12)}] 2e-3] \
         [within [dict get $result vdd_ripple_mv] 5.00 2e-3] [within_abs [dict get $result ready_ns] 80.25 0.01] \
         [within_abs [dict get $result settle_pct] 8.00 0.05] [within [dict get $result pll_mv] 380 1e-3] \
-        [within_abs [dict get $result drift_ppm] 0 0.5]
+        [within_abs [dict get $result drift_ppm] 0 0.5] [within_abs [dict get $result carrier_pct] 0 1e-4]
 }
 
-set keys {en_ns lr_dev_mv s_low_v amp_final_mv vdd_ripple_mv ready_ns settle_pct pll_mv drift_ppm}
+set keys {en_ns lr_dev_mv s_low_v amp_final_mv vdd_ripple_mv ready_ns settle_pct pll_mv drift_ppm carrier_pct}
 
 # FIGURES
 
 test post-top-figures {wake-up figures from placed edges and envelopes} -body {
     check [run_post post_top.tcl $record]
-} -result [list $keys ok ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok ok]
 
 # A second full record costs a second or so, so the swapped pins are read
 # through SIGNOFF_DIR.
 test post-top-signoff-dir {top.dat from SIGNOFF_DIR, with pll_mv from the smaller pin in either order} -body {
     set swapped [top_record swapped.dat [lreplace $names 7 8 v(xtb.xplln.n2) v(xtb.xpllp.n2)] ready]
     check [run_post_in [fill_folder run top.dat $swapped] post_top.tcl]
-} -result [list $keys ok ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok ok]
 
 test post-top-never-ready {a READY that never crosses half the supply fails its rows} -body {
     set result [run_post post_top.tcl [top_record never.dat $names runt]]
     list [dict keys $result] [within_abs [dict get $result en_ns] 2.00 0.01] \
         [dict get $result ready_ns] [dict get $result settle_pct] [dict get $result pll_mv] \
-        [dict get $result drift_ppm] [string match {*READY did not rise*} $post_stderr]
-} -result [list $keys ok [format %.1f [expr {1e9 * $stop - 20.15}]] 100 0 1000000 1]
+        [dict get $result drift_ppm] [dict get $result carrier_pct] [string match {*READY did not rise*} $post_stderr]
+} -result [list $keys ok [format %.1f [expr {1e9 * $stop - 20.15}]] 100 0 1000000 100 1]
 
 # RELEASE TIME
 
@@ -112,15 +112,15 @@ proc stepped_tank {ppm} {
 }
 
 foreach {name ppm} {up 200 down -200} {
-    test post-top-drift-$name "a carrier step of $ppm ppm after READY reads 200 ppm" -body {
+    test post-top-drift-$name "a carrier step of $ppm ppm after READY reads 200 ppm, and the settled carrier its sign" -body {
         set saved $columns
         lassign [stepped_tank $ppm] lg lr
         dict set columns lg $lg
         dict set columns lr $lr
         set result [run_post post_top.tcl [top_record drift_$name.dat $names ready]]
         set columns $saved
-        within [dict get $result drift_ppm] 200 0.02
-    } -result ok
+        list [within [dict get $result drift_ppm] 200 0.02] [within_abs [dict get $result carrier_pct] [expr {$ppm * 1e-4}] 2e-5]
+    } -result {ok ok}
 }
 
 test post-top-drift-short {a run that ends too soon after READY for both windows exits non-zero} -body {
@@ -157,6 +157,6 @@ test post-top-garbled {a short row exits non-zero} -body {
 test post-top-ready-before-release {a READY pulse before release is not READY} -body {
     dict set columns pulse [lmap t $time {pwl $t {4.85e-9 0 5.15e-9 1.78 6.85e-9 1.78 7.15e-9 0 100.25e-9 0 100.55e-9 1.78}}]
     check [run_post post_top.tcl [top_record pulse.dat $names pulse]]
-} -result [list $keys ok ok ok ok ok ok ok ok ok]
+} -result [list $keys ok ok ok ok ok ok ok ok ok ok]
 
 finish
