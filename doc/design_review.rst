@@ -348,3 +348,70 @@ from a review of the open-coil runs with the clamp patch.
        VSS at every corner.
      - osc at ff_hot (row gate_ripple, at most 25 mV); osc, startup, top and
        ramp rerun with it
+   * - G2
+     - Magic puts the metal4-over-metal3 overlap (84.03 aF/um2) between the
+       plates of every MIM on top of the kit's MIM model: 2.98 pF too much in
+       the core, 385 fF in the detector. With it taken off, the ff_hot trim
+       fell to code 63 of the old bank, and that bank could not reach 500 MHz.
+     - blocks trim on silicon at the fast corner
+     - layout/netlist.tcl takes the overlap off each pair of plate nets in the
+       merged extraction. The trim unit grew to 7.96 um and 19.77 um plates
+       with eight-finger switches, and CF went from 6 to 2 units, so 63 codes
+       cover 9 to 11 nH at every corner (freq at ff_hot with 9 nH: code 52 of
+       the earlier 7.70 um unit, +0.068 %; at ss_cold with 11 nH: code 1 of
+       that unit, so CF was cut further).
+     - tests/layout/netlist.test and mim_unit.test (one drawn unit);
+       freq at every corner (rows trim_9nh, trim_9nh_code, trim_11nh,
+       trim_11nh_code)
+   * - G4
+     - The loop-resistance figure counted 16 CF units where 6 were drawn,
+       both metal5 strips where one feeds a row, and took code 63; at code 0
+       the drawn loop is 0.52 ohm at typical sheets and 0.61 ohm at the high
+       ones, against the 0.25 ohm every bench used.
+     - risks startup_margin
+     - The core's layout script writes rloop as a function of the deck's
+       trim code and rgate, both in the kit's rm2 to rm5, rp1, rcp1, rcl1 and
+       rcvia to rcvia4, to build/layout/cinola_core_wiring.spice, which every
+       bench takes through its fixture. The base leg went from 72 to 80
+       fingers (startup ff_hot 1.83 before the leg, at code 38 with 10 nH;
+       9 nH at code 56: 1.50).
+     - startup at every corner (rows startup_margin, startup_mismatch,
+       startup_9nh)
+   * - G5
+     - The LG metal5 strips overlapped the LR rails by 0.7 um on both edges of
+       every channel.
+     - costs trim range
+     - LR rails narrowed to 5.8 um inside the strips: LG-LR wiring
+       capacitance 350 to 248 fF in the merged extraction.
+     - freq at ff_hot
+   * - G9
+     - Behind a pad the tank sees more capacitance and ESD diodes, and the
+       macro always sits behind one.
+     - risks every row once the macro sits behind pads
+     - The benches carry the kit's analog ESD pad with its VDDIO diodes on
+       the corner's vddio and 90 fF of pad metal. The kit's netlist sizes its
+       diodes for a simulator that scales areas, so they are restated as
+       50 um2 and 102 um. Its five VSSIO diodes are left out, because with
+       them the osc run at ss_cold at the stress point stops with a time step
+       too small on a diode's internal node; that stays open. freq copes with
+       codes at which the tank does not start.
+     - osc at the stress point (row pad_diode_forward, -0.125 V at tt);
+       tests/meas/freq_bench.test
+   * - G3
+     - The whole-circuit benches trim with EN low and run about 0.9 % above
+       500 MHz (top at tt after these changes, carrier_pct 0.898; 1.54 and
+       2.45 % with IREF 15 uA and Q 20).
+     - every whole-circuit row is judged off its carrier
+     - Open. Holding PD low at DC with a nodeset on EN and CMPEN gave the
+       enabled state in one netlist and not in the next, so it was dropped;
+       top prints carrier_pct, and no row holds it yet.
+     - top at every corner (figure carrier_pct)
+   * - G14
+     - CI took 35.1 minutes on 8 cores and about 3.4 CPU-hours, with 18
+       sign-off jobs on 8 cores.
+     - risks every landing
+     - One sign-off job a core, KLU on the whole-circuit transients (a
+       quarter faster, same figures at tt), pd with the step left to the
+       clock's edges (22 s against 283 s at ff_hot, same current), dead with
+       a 2 ns limit.
+     - .ci/run on a fresh clone, timed (README)
