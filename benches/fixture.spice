@@ -10,7 +10,6 @@ LVSS 0 NVSS 1n
 RVSS NVSS VSS 0.2
 .ends cinola_board
 
-
 * DETECTOR REFERENCES
 * VTHN at 0.6 VDD keeps the peak follower inside its oxide at the trough and in
 * saturation at the peak; VTHP sits the threshold above it, both through 10 kohm.
@@ -26,9 +25,8 @@ RIN N2 0 {rin}
 .ends cinola_pll
 
 * PADS
-* LG and LR each sit behind the kit's analog pad, sky130_ef_io__analog_esd_pad: five
-* ESD diodes to VDDIO and five to VSSIO, on the corner's vddio and the board ground.
-* The kit's netlist sizes each diode as area=5e13 and pj=1.02e8, in the units of a
+* LG and LR each sit behind the kit's analog pad, sky130_ef_io__analog_esd_pad, which
+* has five ESD diodes to VDDIO (the corner's vddio) and five to VSSIO. The kit's netlist sizes each diode as area=5e13 and pj=1.02e8, in the units of a
 * simulator that scales them by the 1 um grid; ngspice does not, and would put 0.28 F
 * on the pin, so the sizes are restated as 50 um2 and 102 um (a 1 um by 50 um
 * stripe). Its metal5 strap (12 uohm) is left out. CMETAL is the pad's own metal,

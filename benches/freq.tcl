@@ -21,8 +21,10 @@ namespace eval freq {
 # DECK TEMPLATE
 
 # The circuit is that of benches/osc.sp at ACODE = 0. Test conditions follow the
-# header, because a later .temp or .param replaces the corner's own.
-set freq::template {* Cinola freq: carrier at trim code @CODE@, lowest amplitude code
+# header, because a later .temp or .param replaces the corner's own. EN rises at
+# 5 ns (en0 = 0) for the carrier, or is held high from DC (en0 = 1) for the
+# small-signal resonance, which is found whether or not the tank starts.
+set freq::template {* Cinola freq: @TITLE@ at trim code @CODE@, lowest amplitude code
 .include "@HEADER@"
 @CONDITIONS@
 .include "@NETLIST@"
@@ -31,7 +33,7 @@ set freq::template {* Cinola freq: carrier at trim code @CODE@, lowest amplitude
 .include spice/coil.spice
 @POINT@
 .option num_threads=1
-.param code=@CODE@ acode=0 en0=0
+.param code=@CODE@ acode=0 en0=@EN0@
 
 * SUPPLY AND COIL
 VSUP BVDD 0 {vdd}
@@ -46,54 +48,28 @@ IAC LR LG dc 0 ac 1
 XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
 
 .control
-set wr_singlescale
+@ANALYSIS@
+.endc
+.end
+}
+
+set freq::analyses {
+    tran {carrier 0 {set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 save v(lg) v(lr)
 tran 25p @STOP@ 0 25p
-wrdata @RECORD@ v(lg) v(lr)
-.endc
-.end
-}
-
-# The small-signal resonance of the same circuit with EN held high, at test
-# conditions. It is found whether or not the tank starts at that code.
-set freq::ac_template {* Cinola freq: small-signal resonance at trim code @CODE@, lowest amplitude code
-.include "@HEADER@"
-@CONDITIONS@
-.include "@NETLIST@"
-.include benches/fixture.spice
-.include benches/osc_fixture.spice
-.include spice/coil.spice
-@POINT@
-.option num_threads=1
-.param code=@CODE@ acode=0 en0=1
-
-* SUPPLY AND COIL
-VSUP BVDD 0 {vdd}
-VIO VDDIO 0 {vddio}
-XBRD BVDD VDD VSS cinola_board
-XCOIL LG LR cinola_coil
-XPLG LG VDDIO cinola_pad
-XPLR LR VDDIO cinola_pad
-IAC LR LG dc 0 ac 1
-
-* DUT
-XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
-
-.control
-save v(lg) v(lr)
+wrdata @RECORD@ v(lg) v(lr)}}
+    ac {{small-signal resonance} 1 {save v(lg) v(lr)
 ac lin 301 350e6 650e6
 let admittance = imag(1 / (v(lg) - v(lr)))
 meas ac resonance when admittance = 0 cross = 1
-echo "resonance_hz = $&resonance"
-.endc
-.end
+echo "resonance_hz = $&resonance"}}
 }
 
 proc freq::deck {code conditions header netlist record {length {}} {analysis tran}} {
     variable template
-    variable ac_template
+    variable analyses
     variable stop
     if {$length eq ""} {
         set length $stop
@@ -106,11 +82,11 @@ proc freq::deck {code conditions header netlist record {length {}} {analysis tra
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "freq::deck: trim code $code is not an integer from 0 to 63"
     }
-    switch -- $analysis {
-        tran {set text $template}
-        ac {set text $ac_template}
-        default {error "freq::deck: analysis must be tran or ac, not $analysis"}
+    if {![dict exists $analyses $analysis]} {
+        error "freq::deck: analysis must be tran or ac, not $analysis"
     }
+    lassign [dict get $analyses $analysis] title en0 control
+    set text [string map [list @ANALYSIS@ $control @TITLE@ $title @EN0@ $en0] $template]
     return [string map [list @CODE@ $code @CONDITIONS@ $lines @HEADER@ $header \
         @NETLIST@ $netlist @RECORD@ $record @STOP@ $length @POINT@ [point]] $text]
 }
