@@ -87,8 +87,8 @@ meas tran bottom4 min v(LG) from=830n to=850n
 meas tran top5 max v(LG) from=1000n to=1020n
 meas tran bottom5 min v(LG) from=1000n to=1020n
 
-* DETP - DETN reads the tank amplitude times the detector's scale, 0.68.
-let scale = 0.68
+* DETP - DETN reads the tank amplitude times the detector's scale, 0.66.
+let scale = 0.66
 let error1 = abs(read1 / scale - (top1 - bottom1)/2) / ((top1 - bottom1)/2) * 100
 let error2 = abs(read2 / scale - (top2 - bottom2)/2) / ((top2 - bottom2)/2) * 100
 let error3 = abs(read3 / scale - (top3 - bottom3)/2) / ((top3 - bottom3)/2) * 100

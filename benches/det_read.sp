@@ -10,11 +10,11 @@ vthn_source thn 0 {0.6 * vdd}
 rthn thn VTHN 10k
 vthp_source thp 0 {0.6 * vdd + 0.1}
 rthp thp VTHP 10k
-ibleed IBLEED 0 8u
+ibleed IBLEED 0 9u
 rbleed IBLEED 0 1meg
-irep IREP 0 40u
+irep IREP 0 52.5u
 rrep IREP 0 1meg
-ithr ITHR 0 40u
+ithr ITHR 0 52.5u
 rthr ITHR 0 1meg
 
 * CONTROL
@@ -38,13 +38,13 @@ xdet VDD VSS LG VTHN VTHP IBLEED IREP ITHR DETP DETN DETT LR EN cinola_det
 .control
 tran 0.05n 150n
 
-* DETP - DETN reads the LG amplitude times the detector's scale, 0.68.
+* DETP - DETN reads the LG amplitude times the detector's scale, 0.66.
 let reading = v(DETP) - v(DETN)
 meas tran read avg reading from=120n to=150n
 meas tran top max v(LG) from=120n to=150n
 meas tran bottom min v(LG) from=120n to=150n
 let amplitude = (top - bottom) / 2
-let err_pct = abs(read / 0.68 - amplitude) / amplitude * 100
+let err_pct = abs(read / 0.66 - amplitude) / amplitude * 100
 let amplitude_mv = amplitude * 1000
 print amplitude_mv err_pct
 .endc

@@ -60,8 +60,8 @@ xclock CLK_IN VSS VSS VDD VDD CLK sky130_fd_sc_hd__clkbuf_2
 * reading is averaged 1.43 to 1.53 us after EN, three time constants of the
 * detector's bias resistor with its divider. Result vectors are made before the
 * first run so that they outlive it. DETP - DETN reads the tank amplitude times
-* the detector's scale, 0.68.
-let scale = 0.68
+* the detector's scale, 0.66.
+let scale = 0.66
 let err_200_pct = 0
 let err_300_pct = 0
 let ibleed_ua = 0

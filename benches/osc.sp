@@ -23,20 +23,43 @@ XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
 set wr_singlescale
 set wr_vecnames
 set numdgt = 12
-save v(lg) v(lr)
+setplot const
+let det_place_low_pct = 0
+let det_place_high_pct = 0
+save v(lg) v(lr) v(xosc.detp) v(xosc.detn)
 alterparam acode = 0
 reset
 tran 25p 600n 0 25p
 wrdata osc_low.dat v(lg) v(lr)
+
+* DETECTOR IN PLACE
+* DETP - DETN over the last 100 ns against LG's peak about its mean.
+let reading = v(xosc.detp) - v(xosc.detn)
+meas tran place_reading avg reading from=500n to=600n
+meas tran place_top max v(lg) from=500n to=600n
+meas tran place_mean avg v(lg) from=500n to=600n
+let det_place_low_pct = (place_reading / 0.66 - (place_top - place_mean)) / (place_top - place_mean) * 100
 alterparam acode = 15
 reset
 save v(lg) v(lr) v(vdd) v(vss) v(xosc.s) v(xosc.xbuf.gp) v(xosc.xbuf.gn) v(xosc.ibuf) v(xosc.outn) v(xosc.outp)
-+ v(xosc.xdet.gate) v(xosc.detp) v(xosc.xdet.drain) v(xosc.iref)
++ v(xosc.xdet.gate) v(xosc.detp) v(xosc.detn) v(xosc.xdet.drain) v(xosc.iref)
 + v(xosc.ftrim0) v(xosc.ftrim1) v(xosc.ftrim2) v(xosc.ftrim3) v(xosc.ftrim4) v(xosc.ftrim5)
 + v(xosc.xcore.xa0) v(xosc.xcore.xa1) v(xosc.xcore.xa2) v(xosc.xcore.xa3) v(xosc.xcore.xa4) v(xosc.xcore.xa5a) v(xosc.xcore.xa5b)
 + v(xosc.xcore.xb0) v(xosc.xcore.xb1) v(xosc.xcore.xb2) v(xosc.xcore.xb3) v(xosc.xcore.xb4) v(xosc.xcore.xb5a) v(xosc.xcore.xb5b)
 tran 25p 600n 0 25p
 wrdata osc_high.dat v(lg) v(lr)
+let reading = v(xosc.detp) - v(xosc.detn)
+meas tran place_reading avg reading from=500n to=600n
+meas tran place_top max v(lg) from=500n to=600n
+meas tran place_mean avg v(lg) from=500n to=600n
+let det_place_high_pct = (place_reading / 0.66 - (place_top - place_mean)) / (place_top - place_mean) * 100
+let det_place_pct = det_place_low_pct
+if abs(det_place_high_pct) > abs(det_place_pct)
+  let det_place_pct = det_place_high_pct
+end
+echo "det_place_low_pct = $&det_place_low_pct"
+echo "det_place_high_pct = $&det_place_high_pct"
+echo "det_place_pct = $&det_place_pct"
 
 * MIRROR GATE RIPPLE
 * The mirror's gate, which is also the IREF pin, against the die's VSS, the source

@@ -79,6 +79,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C3 model=cap_mim_m3_1 W=16 L
 C {devices/lab_pin.sym} 400 570 0 0 {name=l48 sig_type=std_logic lab=VTHN}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {4 units, 2 pF: shunts the carrier fed back through R1} 440 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CCOMP model=cap_mim_m3_1 W=3.65 L=3.65 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l68 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l69 sig_type=std_logic lab=ENB}
+T {takes back the charge M1's channel leaves on GATE at EN, so a reading needs no settling} 840 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CD model=cap_mim_m3_1 W=12 L=12 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l50 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l51 sig_type=std_logic lab=LR}

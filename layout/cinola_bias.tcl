@@ -7,6 +7,7 @@ load cinola_bias
 # RULES AND SIZES
 set pitch(0.5) 1.4
 set pitch(0.15) 1.1
+set pitch(4) 4.9
 set bus_space 0.4
 # Supply and buffer tail buses carry several mA, so they are wide.
 array set bus_width {VSS 3.0 IBUF 3.0 BD 2.0 BM 3.0 ITAIL 1.5}
@@ -72,17 +73,17 @@ proc finger {leg} {
         MT0     {return {IREF TD0 VSS 2 0.5}}
         MTA*    {return [list IREF TDA[string index $leg end] VSS 2 0.5]}
         MB      {return {IREF BD VSS 2 0.5}}
-        MRIREP  {return {IREF IREP VSS 2 0.5}}
-        MRITHR  {return {IREF ITHR VSS 2 0.5}}
-        MRIBLEED {return {IREF IBLEED VSS 0.8 0.5}}
+        MRIREP  {return {IREF IREP VSS 2 4}}
+        MRITHR  {return {IREF ITHR VSS 2 4}}
+        MRIBLEED {return {IREF IBLEED VSS 2 4}}
         DUMMY   {return {VSS VSS VSS 2 0.5}}
     }
 }
 
 # Half of every mirror leg is interleaved evenly, then placed in point-symmetric
 # pairs around the diode, which sits at the centre of the middle row. Spare slots
-# are dummies, and the bleed finger, narrower than the rest, takes a corner.
-set half {MT0 40 MTA0 3 MTA1 6 MTA2 12 MTA3 24 MB 190 MRIREP 1 MRITHR 1}
+# are dummies.
+set half {MT0 40 MTA0 3 MTA1 6 MTA2 12 MTA3 24 MB 190}
 set total 0
 foreach {leg count} $half {incr total $count; set placed($leg) 0}
 set sequence {}
@@ -99,8 +100,7 @@ set mirror_rows 5
 set row_length 112
 set slots [expr {$mirror_rows * $row_length}]
 set centre [expr {$slots / 2}]
-while {[llength $sequence] < $centre - 1} {lappend sequence DUMMY}
-lappend sequence MRIBLEED
+while {[llength $sequence] < $centre} {lappend sequence DUMMY}
 
 set slot($centre) MD
 for {set k 1} {$k <= $centre} {incr k} {
@@ -117,6 +117,15 @@ for {set row 0} {$row < $mirror_rows} {incr row} {
     }
     lappend rows [concat $fingers [lrepeat 2 [finger DUMMY]]]
 }
+
+# The detector's bleed, replica and threshold legs have a row of long fingers of
+# their own, so that their ratios are set by finger count. The row is mirrored
+# about its centre, the two bleed fingers in the middle and replica and threshold
+# alternating outwards.
+set long_dummy {VSS VSS VSS 2 4}
+set side [list [finger MRIBLEED]]
+for {set k 0} {$k < 6} {incr k} {lappend side [finger MRIREP] [finger MRITHR]}
+lappend rows [concat [lrepeat 2 $long_dummy] [lreverse $side] $side [lrepeat 2 $long_dummy]]
 
 # Every leg has a stacked pair of enable switches, the upper one gated by EN.
 set switch_dummy {VSS VSS VSS 5 0.15}

@@ -323,6 +323,7 @@ foreach {row devices} $rows {
     }
     lappend buses {*}$bottom {*}$top
 }
+set y_rows $y
 
 # DIVIDER
 # C1 (10 units, LG) and CD (3 units, LR) share one centroid in a 5 by 3 core:
@@ -465,6 +466,22 @@ dict for {net y_bus} $tracks {
     via_stack $column($net) $y_bus [expr {2 * $half_width - 0.1}]
     lappend column_reach($net) $y_bus
 }
+
+# COMPENSATION CAPACITOR
+# CCOMP sits above the rows beside the GATE column, whose high-impedance node
+# then gains only a short metal5 tap. Its bottom plate reaches ENB on metal4
+# over the ends of the other columns.
+set comp_side 3.65
+set x_comp [expr {$column(GATE) + $column_width(GATE) / 2.0 + 1.2}]
+set x_plate [expr {$x_comp + $comp_side / 2.0 + 0.2}]
+set y_tap [expr {$y_rows + $comp_side / 2.0 + 0.2}]
+gencell_at cap_mim_m3_1 CCOMP [list w $comp_side l $comp_side] $x_comp $y_rows
+via via4 $x_plate $y_tap 1.2 1.2
+rect m5 [expr {$column(GATE) - 0.8}] [expr {$y_tap - 0.8}] [expr {$x_plate + 0.8}] [expr {$y_tap + 0.8}]
+via via4 $column(GATE) $y_tap 1.2 1.2
+rect m4 [expr {$x_comp + $comp_side + 1.36}] [expr {$y_tap - 0.5}] [expr {$column(ENB) + 0.3}] [expr {$y_tap + 0.5}]
+lappend column_reach(GATE) $y_tap
+lappend column_reach(ENB) $y_tap
 
 # BUSES AND COLUMNS
 foreach {net y_bus} $buses {

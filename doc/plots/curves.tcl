@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. .. meas wave.tcl]
 
 namespace eval curves {
-    variable scale 0.68   ;# DETP - DETN per volt of LG amplitude
+    variable scale 0.66   ;# DETP - DETN per volt of LG amplitude
 }
 
 # FILES

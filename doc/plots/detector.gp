@@ -12,7 +12,7 @@ set size 1, 0.53
 set origin 0, 0.39
 set xrange [0:1200]
 set format x ''
-set ylabel '(DETP - DETN) / 0.68 (mV)'
+set ylabel '(DETP - DETN) / 0.66 (mV)'
 set yrange [0:1300]
 set ytics 200
 set grid xtics ytics lc rgb '#dddddd'

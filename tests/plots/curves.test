@@ -135,8 +135,8 @@ test spin-flat {an ideal curve of zero fails} -body {
 
 # DETECTOR
 
-# Readings of 0.68 times 500 mV less and more 5 %, and 0.68 times 1000 mV.
-set groups [list [list {500 323} {500 357}] [list {1000 680} {1000 680}]]
+# Readings of 0.66 times 500 mV less and more 5 %, and 0.66 times 1000 mV.
+set groups [list [list {500 313.5} {500 346.5}] [list {1000 660} {1000 660}]]
 
 test spread-rows {least, mean and most reading in amplitude terms} -body {
     lmap row [curves::spread $groups] {lmap value $row {format %.2f $value}}
@@ -144,8 +144,8 @@ test spread-rows {least, mean and most reading in amplitude terms} -body {
 
 test worst-sign {the worst error keeps its sign} -body {
     list [format %.3f [curves::worst_error $groups]] \
-        [format %.3f [curves::worst_error [list [list {500 320} {500 350}]]]]
-} -result {-5.000 -5.882}
+        [format %.3f [curves::worst_error [list [list {500 310} {500 340}]]]]
+} -result {-5.000 -6.061}
 
 test spread-empty {a drive without samples fails} -body {
     curves::spread [list {} [list {500 340}]]
@@ -257,8 +257,8 @@ test spin-extract {the worst model error of the sweep} -body {
     within_abs [dict get [curves::figures [file join $out spin_sweep.gp]] worst_pct] 2.0 1e-3
 } -output * -match glob -result ok
 
-# det_read runs: two drives of two samples, readings of 0.68 times 500 mV
-# less and more 5 %, and 0.68 times 1000 mV.
+# det_read runs: two drives of two samples, readings of 0.66 times 500 mV
+# less and more 5 %, and 0.66 times 1000 mV.
 proc detector_runs {name readings} {
     set runs [file join $::scratch $name]
     file delete -force $runs
@@ -273,8 +273,8 @@ proc detector_runs {name readings} {
 }
 
 set detector_readings {
-    tt_drive_0.5_sample_1 500 0.323 tt_drive_0.5_sample_2 500 0.357
-    tt_drive_1.0_sample_1 1000 0.680 tt_drive_1.0_sample_2 1000 0.680
+    tt_drive_0.5_sample_1 500 0.3135 tt_drive_0.5_sample_2 500 0.3465
+    tt_drive_1.0_sample_1 1000 0.660 tt_drive_1.0_sample_2 1000 0.660
 }
 
 test detector-extract {spread and worst error of every sample} -body {
