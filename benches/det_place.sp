@@ -21,15 +21,17 @@ XOSC VDD VSS LG LR cinola_osc code={code} acode={acode} en0={en0}
 .control
 * READING
 * DETP - DETN over the last 100 ns against LG's peak about its mean, as osc reads
-* it at the lowest and highest codes.
+* it at the lowest and highest codes, and against half LG's peak-to-peak swing.
 save v(lg) v(lr) v(xosc.detp) v(xosc.detn)
 tran 25p 600n 0 25p
 let reading = v(xosc.detp) - v(xosc.detn)
 meas tran place_reading avg reading from=500n to=600n
 meas tran place_top max v(lg) from=500n to=600n
 meas tran place_mean avg v(lg) from=500n to=600n
+meas tran place_bottom min v(lg) from=500n to=600n
 let amplitude_mv = (place_top - place_mean) * 1000
 let place_pct = (place_reading / 0.66 - (place_top - place_mean)) / (place_top - place_mean) * 100
-print amplitude_mv place_pct
+let swing_pct = (place_reading / 0.66 - (place_top - place_bottom) / 2) / ((place_top - place_bottom) / 2) * 100
+print amplitude_mv place_pct swing_pct
 .endc
 .end
