@@ -159,6 +159,12 @@ Notes on the table:
   (doc/notes/buffer-cross-coupling.rst).
 - dead_tank_flag and live_tank_flag are the same trip amplitude over 16 samples,
   judged against a floor and a ceiling.
+- The detector reads DETP - DETN = 0.66 times the tank amplitude, LG's peak about
+  its mean. detector_error reads 130 to 150 ns after EN, the detector_settled rows
+  1.43 to 1.53 us after a first enable from power-down, and their sampled rows hold
+  the mean less and plus three sigma. detector_in_place reads the detector in the
+  oscillator at the lowest and highest codes; ``make detector-codes`` runs every
+  code (doc/notes/detector-settled-reading.rst).
 - The carrier against supply is no longer a straight line: at tt, 27 C, the lowest
   code and trim code 30 it sits 94 ppm high at 1.62 V and 101 ppm high at 1.98 V
   against 1.8 V, with its least between 1.71 and 1.8 V (carrier curve below,
@@ -186,10 +192,10 @@ Area
      - Area (um2)
      - Source
    * - cinola_core
-     - 178,950
+     - 221,890
      - Magic layout (layout/cinola_core.tcl)
    * - cinola_bias
-     - 23,310
+     - 38,857
      - Magic layout (layout/cinola_bias.tcl)
    * - cinola_det
      - 24,300
@@ -226,8 +232,9 @@ compares the model's delta_f with -(1/2) f eta chi'.
 Curves
 ------
 
-The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot, here on commit
-539bb4b, whose circuits and benches are those of the table's run. Each comes from its
+The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot, the detector
+curve on commit b55d17e and the others on commit 539bb4b, before the circuits of
+release 0.4, so their figures differ from the table's run. Each comes from its
 own signoff sim run under build/plots, and the numbers behind it are written to
 build/plots/data.
 
@@ -239,7 +246,9 @@ build/plots/data.
   the trim code, and doc/plots/carrier.tcl reruns the bench's deck at that code
   over temperature at 1.8 V and over supply at 27 C, with the same netlists.
 - doc/curve_detector.png: ``signoff sim signoff/cinola_det.toml det_read --corner
-  tt --samples 16`` at eight drive amplitudes, the extracted detector alone.
+  tt --samples 16`` at eight drive amplitudes, the extracted detector alone with the
+  bias mirror's nominal currents, redrawn on commit b55d17e after the detector's
+  currents and gate compensation changed. It reads 130 to 150 ns after EN.
 - doc/curve_amplitude_code.png and doc/curve_spin_sweep.png: ``signoff sim
   signoff/cinola.toml model --corner tt,ss_cold,ff_hot``. The lines are the
   Verilog-A model, and the rings are the bench's transistor runs at ACODE 0, 7

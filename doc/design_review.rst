@@ -415,3 +415,9 @@ from a review of the open-coil runs with the clamp patch.
        clock's edges (22 s against 283 s at ff_hot, same current), dead with
        a 2 ns limit.
      - .ci/run on a fresh clone, timed (README)
+   * - D1
+     - Settled reading 5.7 % low at tt, spread by one 0.8 um bleed device to
+       -11.3 % (mean less 3 sigma).
+     - blocks detector_error
+     - Detector legs in one row of 4 um fingers; CCOMP; scale 0.66.
+     - det_settled (three rows); osc (detector_in_place)

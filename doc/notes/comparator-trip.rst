@@ -5,10 +5,10 @@ FLAG rises once DETP - DETN, the reading, passes DETT - DETN, which the threshol
 follower holds at VTHP - VTHN (100 mV) less the follower mismatch. The trip rows
 (dead_tank_flag, live_tank_flag) read the LG amplitude at that point on a slow ramp
 from zero. The window for it is narrow in reading terms, because at zero amplitude
-the reading is already 44 to 77 mV over the corners and samples (the replica is
+the reading is already 44 to 74 mV over the corners and samples (the replica is
 scaled to cancel the conduction-angle term above 200 mV). The follower also conducts
 only near the peaks at low amplitude, so the reading rises by about 0.5 mV for each
-mV of amplitude near the trip against 0.68 above 200 mV. Every millivolt of
+mV of amplitude near the trip against 0.66 above 200 mV. Every millivolt of
 comparator offset therefore moves the trip by about 2 mV of amplitude.
 
 Failure

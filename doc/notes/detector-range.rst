@@ -11,7 +11,8 @@ The design now has a capacitive divider ahead of the followers (C1, ten 12 um
 units, from LG to GATE, and CD, three units, from GATE to LR, so the divider
 closes across the coil and not through a supply), VTHN at 0.6 VDD, and a
 transmission gate that holds GATE at VTHN in power-down. DETP - DETN reads the
-tank amplitude times 0.68.
+tank amplitude times 0.66, a scale fitted on settled readings
+(doc/notes/detector-settled-reading.rst).
 
 Attempts, in order (det, schematic, tt unless named):
 
@@ -24,7 +25,8 @@ Attempts, in order (det, schematic, tt unless named):
    and at most 7.3 % above 300 mV.
 3. Replica and threshold followers widened from 22 to 44 um, which brings the
    reading's intercept to zero, and the reading's scale taken as the fitted
-   0.68 in place of the capacitor ratio. The error is at most 2.4 % from
+   0.68 in place of the capacitor ratio (fitted then on readings taken before
+   the detector had settled). The error is at most 2.4 % from
    200 mV to 1.1 V at the three corners, and 6.8 % after 16 mismatch samples.
    The trip point over the samples spread from 102 to 193 mV, so the
    comparator's input pair went from 2 um by 0.3 um to 8 um by 0.5 um, which
@@ -53,5 +55,6 @@ does not move READY (top with the patch, extracted: settle 0.5 to 3.2 %). With t
 coil open the stale reading raises READY 251 ns after release where the macro
 should time out at 991 ns (dead, extracted, tt). The dead bench now carries that
 case as two rows. Both findings describe the comparator before its latch was preset
-while CMPEN is low; with the preset the patch fails every live wake-up and times out
-on an open coil (doc/notes/controller-arming.rst).
+while CMPEN is low. With the preset the patch fails every live wake-up, and with the
+coil open READY rises early only from a stale level just below the one at which the
+first decision flips, which the dead bench searches for (doc/notes/controller-arming.rst).
