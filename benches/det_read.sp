@@ -10,11 +10,11 @@ vthn_source thn 0 {0.6 * vdd}
 rthn thn VTHN 10k
 vthp_source thp 0 {0.6 * vdd + 0.1}
 rthp thp VTHP 10k
-ibleed IBLEED 0 9u
+ibleed IBLEED 0 8.2u
 rbleed IBLEED 0 1meg
-irep IREP 0 52.5u
+irep IREP 0 47.6u
 rrep IREP 0 1meg
-ithr ITHR 0 52.5u
+ithr ITHR 0 47.6u
 rthr ITHR 0 1meg
 
 * CONTROL

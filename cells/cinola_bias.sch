@@ -125,24 +125,24 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l73 sig_type=std_logic lab=IBUF}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l75 sig_type=std_logic lab=BM}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MRIBLEED L=4 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MRIBLEED L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 570 0 1 {name=l77 sig_type=std_logic lab=IBLEED}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l78 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {9 uA bleed, two 4 um long fingers: matched to the replica row by count} 200 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MRIREP L=4 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 uA bleed, one 2 um long finger: matched to the replica row by count} 200 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MRIREP L=2 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l81 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {54 uA replica, 6 times the bleed in the same fingers} 460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MRITHR L=4 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {48 uA replica, 6 times the bleed in the same fingers} 460 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MRITHR L=2 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l85 sig_type=std_logic lab=ITHR}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l86 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {54 uA threshold follower, matched to the replica} 720 650 0 0 0.2 0.2 {}
+T {48 uA threshold follower, matched to the replica} 720 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 570 0 0 {name=l89 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1040 630 0 0 {name=l90 sig_type=std_logic lab=VSS}

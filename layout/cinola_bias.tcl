@@ -7,7 +7,7 @@ load cinola_bias
 # RULES AND SIZES
 set pitch(0.5) 1.4
 set pitch(0.15) 1.1
-set pitch(4) 4.9
+set pitch(2) 2.9
 set bus_space 0.4
 # Supply and buffer tail buses carry several mA, so they are wide.
 array set bus_width {VSS 3.0 IBUF 3.0 BD 2.0 BM 3.0 ITAIL 1.5}
@@ -73,9 +73,9 @@ proc finger {leg} {
         MT0     {return {IREF TD0 VSS 2 0.5}}
         MTA*    {return [list IREF TDA[string index $leg end] VSS 2 0.5]}
         MB      {return {IREF BD VSS 2 0.5}}
-        MRIREP  {return {IREF IREP VSS 2 4}}
-        MRITHR  {return {IREF ITHR VSS 2 4}}
-        MRIBLEED {return {IREF IBLEED VSS 2 4}}
+        MRIREP  {return {IREF IREP VSS 2 2}}
+        MRITHR  {return {IREF ITHR VSS 2 2}}
+        MRIBLEED {return {IREF IBLEED VSS 2 2}}
         DUMMY   {return {VSS VSS VSS 2 0.5}}
     }
 }
@@ -120,12 +120,11 @@ for {set row 0} {$row < $mirror_rows} {incr row} {
 
 # The detector's bleed, replica and threshold legs have a row of long fingers of
 # their own, so that their ratios are set by finger count. The row is mirrored
-# about its centre, the two bleed fingers in the middle and replica and threshold
-# alternating outwards.
-set long_dummy {VSS VSS VSS 2 4}
-set side [list [finger MRIBLEED]]
-for {set k 0} {$k < 6} {incr k} {lappend side [finger MRIREP] [finger MRITHR]}
-lappend rows [concat [lrepeat 2 $long_dummy] [lreverse $side] $side [lrepeat 2 $long_dummy]]
+# about its bleed finger, with replica and threshold alternating outwards.
+set long_dummy {VSS VSS VSS 2 2}
+set side {}
+for {set k 0} {$k < 3} {incr k} {lappend side [finger MRIREP] [finger MRITHR]}
+lappend rows [concat [lrepeat 2 $long_dummy] [lreverse $side] [list [finger MRIBLEED]] $side [lrepeat 2 $long_dummy]]
 
 # Every leg has a stacked pair of enable switches, the upper one gated by EN.
 set switch_dummy {VSS VSS VSS 5 0.15}

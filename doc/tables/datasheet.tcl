@@ -1,3 +1,5 @@
+package require csv
+
 set usage "usage: tclsh doc/tables/datasheet.tcl VALUES.csv OUTPUT.rst RUN"
 
 proc fail {message} {
@@ -16,7 +18,7 @@ proc summarise {lines} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        set fields [csv::split $line]
         lassign $fields row where value unit netlist
         if {[llength $fields] != 5 || ![regexp {^\w+$} $row] || $where eq "" || ![string is double -strict $value]} {
             error "line $number is not row,where,value,unit,netlist: $line"
@@ -26,7 +28,8 @@ proc summarise {lines} {
         }
         dict with rows $row {
             lappend values $value
-            if {[lindex [split $where] 0] in {tt}} {
+            # A statistic's place reads "tt, 3sigma of 16 samples".
+            if {[regexp {^[^ ,]+} $where corner] && $corner eq "tt"} {
                 lappend typical $value
             }
         }
@@ -66,7 +69,7 @@ proc netlist_label {row netlist} {
 proc sources {lines} {
     set result [dict create]
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value unit netlist
+        lassign [csv::split $line] row where value unit netlist
         set label [netlist_label $row $netlist]
         if {[dict exists $result $row] && [dict get $result $row] ne $label} {
             error "row $row comes from both [dict get $result $row] and $label runs"
