@@ -139,8 +139,12 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit 7cb3123 (``bash .ci/run`` on
-a fresh clone, empty HOME, 31.7 minutes on 8 cores). Its last column names the netlist of each row: extracted (the drawn
+The table below was generated from the CI run of commit c986d3d (``bash .ci/run`` on
+a fresh clone, empty HOME, 33.4 minutes on 8 cores), whose circuits and benches are
+those described here. That run stopped on the planted fault detector_clamp_dead,
+which is now listed as missed (README). A sampled row judged by a statistic gives the
+mean less three sigma as Min, the mean as Typ and the mean plus three sigma as Max.
+Its last column names the netlist of each row: extracted (the drawn
 blocks extracted, the rest as listed above), model, RTL (Icarus) or routed (the
 controller after the OpenROAD flow).
 
@@ -233,7 +237,7 @@ Curves
 ------
 
 The curves are drawn by ``make curves`` (mk/plots.mk) with gnuplot, the detector
-curve on commit b55d17e and the others on commit 539bb4b, before the circuits of
+curve on commit 90746fa and the others on commit 539bb4b, before the circuits of
 release 0.4, so their figures differ from the table's run. Each comes from its
 own signoff sim run under build/plots, and the numbers behind it are written to
 build/plots/data.
@@ -247,7 +251,7 @@ build/plots/data.
   over temperature at 1.8 V and over supply at 27 C, with the same netlists.
 - doc/curve_detector.png: ``signoff sim signoff/cinola_det.toml det_read --corner
   tt --samples 16`` at eight drive amplitudes, the extracted detector alone with the
-  bias mirror's nominal currents, redrawn on commit b55d17e after the detector's
+  bias mirror's nominal currents, redrawn on commit 90746fa after the detector's
   currents and gate compensation changed. It reads 130 to 150 ns after EN.
 - doc/curve_amplitude_code.png and doc/curve_spin_sweep.png: ``signoff sim
   signoff/cinola.toml model --corner tt,ss_cold,ff_hot``. The lines are the

@@ -419,5 +419,5 @@ from a review of the open-coil runs with the clamp patch.
      - Settled reading 5.7 % low at tt, spread by one 0.8 um bleed device to
        -11.3 % (mean less 3 sigma).
      - blocks detector_error
-     - Detector legs in one row of 4 um fingers; CCOMP; scale 0.66.
+     - Detector legs in one row of 2 um long fingers; CCOMP; scale 0.66.
      - det_settled (three rows); osc (detector_in_place)

@@ -63,15 +63,15 @@ that the driven gate's peak at the highest code stays within 1.98 V of its drain
 The detector sees the tank through a capacitive divider of 0.75 (LG to the follower's
 gate, gate to LR), so its peak follower stays inside 1.98 V at the largest amplitude.
 The reading's offset follows the ratio of the replica current to the bleed current, so
-the bias mirror draws the bleed, replica and threshold currents from one row of 4 um
-long fingers (2, 12 and 12 of them). A 29 fF MIM from the follower's gate to the
+the bias mirror draws the bleed, replica and threshold currents from one row of 2 um
+long fingers (1, 6 and 6 of them). A 29 fF MIM from the follower's gate to the
 inverted enable returns the charge that the follower's channel leaves on that gate at
 the enable edge, so the reading needs no settling after a wake-up. DETP - DETN reads
 0.66 times the tank amplitude (LG's peak about its mean), a scale fitted on settled
 readings from 200 mV to 1.1 V at the three corners. With nominal devices the error is
-at most 2.2 % at tt, 2.9 % at ss_cold and 5.0 % at ff_hot from 200 mV to 1.1 V,
-130 ns after EN (det), and -1.5, -1.6 and +2.8 % at 200 and 300 mV once settled
-(det_settled); in the oscillator it is -3.1 to +5.9 % over every code and corner
+at most 2.2 % at tt, 2.8 % at ss_cold and 4.6 % at ff_hot from 200 mV to 1.1 V,
+130 ns after EN (det), and -1.5, -1.4 and +2.3 % at 200 and 300 mV once settled
+(det_settled); in the oscillator it is -3.3 to +6.3 % over every code and corner
 (doc/notes/detector-settled-reading.rst).
 
 The trim bank is set once at test, at 27 C and 1.8 V, and held. Each unit is a MIM on
@@ -113,7 +113,7 @@ the comparator or the controller are left empty there.
 
 The detector's rows (detector_error, detector_oxide, the four trip rows,
 detector_headroom and the settled and in-place rows) come instead from `signoff sim
-signoff/cinola.toml det det_settled osc` on commit b55d17e, with the bias mirror's
+signoff/cinola.toml det det_settled osc` on commit 90746fa, with the bias mirror's
 detector legs and the detector's gate compensation as they are now. No schematic run
 was made of that detector, so its schematic column is empty. The detector's
 extreme-corner figure for detector_error is its nominal run at ff_hot, which no row
@@ -137,7 +137,7 @@ figures are given at tt only.
 | frequency_centre | +/- 0.2 % | -0.07 % | 0.06 % | | | freq |
 | wake_time | <= 1000 ns | | 271 ns | 291 ns ff_hot | | top |
 | wake_amplitude | <= 10 % | | 0.2 % | 0.2 % tt | | top |
-| detector_error | <= 10 % | | 2.2 % | 5.0 % ff_hot | 2.1 to 3.1 % | det |
+| detector_error | <= 10 % | | 2.2 % | 4.6 % ff_hot | 2.1 to 4.1 % | det |
 | powerdown_current | <= 5 uA | 0.42 uA | 1.42 uA | 1.78 uA ff_hot | | pd |
 | supply_current | <= 12 mA | 10.73 mA | 11.55 mA | | | supply |
 | function_typical | -0.50 +/- 0.03 | | -0.489 | | | top_spin |
@@ -162,15 +162,15 @@ rows at ff_hot, where the low ends of IREF and coil Q are worst.
 | trim_switch_junction | >= -0.3 V | -0.24 V | -0.23 V | -0.23 V tt | | osc |
 | core_oxide | <= 1.98 V | 1.74 V | 1.82 V | 1.82 V ff_hot | | osc |
 | buffer_oxide | <= 1.98 V | 1.71 V | 1.76 V | 1.91 V ss_cold | | osc |
-| detector_oxide | <= 1.98 V | | 1.73 V | 1.80 V ff_hot | | osc |
-| dead_tank_flag | >= 20 mV | | | | 133 mV least | det |
-| live_tank_flag | <= 200 mV | | | | 159 mV most | det |
-| dead_tank_flag_fast, live_tank_flag_fast | 20 to 200 mV | | | | 117 to 149 mV (ff_hot) | det |
-| detector_headroom | >= 150 mV | | 366 mV | 349 mV ss_cold | | det |
-| detector_settled_200 | mean +/- 3 sigma within +/- 10 % | | | | -3.4 to 4.7 % | det_settled |
-| detector_settled_300 | mean +/- 3 sigma within +/- 10 % | | | | -4.1 to 1.3 % | det_settled |
-| detector_settled_corners | +/- 10 % | | -1.5 % | 2.8 % ff_hot | | det_settled |
-| detector_in_place | +/- 10 % | | 5.1 % | 5.7 % ss_cold | | osc |
+| detector_oxide | <= 1.98 V | | 1.72 V | 1.79 V ff_hot | | osc |
+| dead_tank_flag | >= 20 mV | | | | 138 mV least | det |
+| live_tank_flag | <= 200 mV | | | | 164 mV most | det |
+| dead_tank_flag_fast, live_tank_flag_fast | 20 to 200 mV | | | | 117 to 155 mV (ff_hot) | det |
+| detector_headroom | >= 150 mV | | 364 mV | 349 mV ss_cold | | det |
+| detector_settled_200 | mean +/- 3 sigma within +/- 10 % | | | | -4.0 to 5.0 % | det_settled |
+| detector_settled_300 | mean +/- 3 sigma within +/- 10 % | | | | -4.6 to 1.6 % | det_settled |
+| detector_settled_corners | +/- 10 % | | -1.5 % | 2.3 % ff_hot | | det_settled |
+| detector_in_place | +/- 10 % | | 5.3 % | 5.6 % ss_cold | | osc |
 | lr_recovery | <= 10 mV | | 2.2 mV | 2.4 mV ff_hot | | top |
 | startup_mismatch | >= 1.5 | | | | 2.31 least | startup |
 | carrier_drift | <= 50 ppm | | 2.0 ppm | 2.0 ppm tt | | top |
@@ -186,8 +186,8 @@ rows at ff_hot, where the low ends of IREF and coil Q are worst.
 
 At typical the lowest code draws about 1.35 mA of tail current and gives a tank
 amplitude of 433 mV; the highest code draws about 3.0 mA and gives 938 mV. DETP - DETN
-reads 0.66 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 133 to
-159 mV of tank amplitude over the mismatch samples at tt (117 to 149 mV at ff_hot)
+reads 0.66 times the tank amplitude from 200 mV to 1.1 V, and FLAG trips at 138 to
+164 mV of tank amplitude over the mismatch samples at tt (117 to 155 mV at ff_hot)
 with VTHP 100 mV above VTHN. The
 carrier figure at the PLL pins is the Fourier component at the carrier, because the
 buffer limits. The start-up margin at ff_hot is 1.85 against the row's 1.5 and the
@@ -204,17 +204,16 @@ above there. The crossings (doc/crossings.rst, written by `make crossings`) meet
 row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
-In the CI run five were caught: bias_base_leg (model_frequency 0.394 % at tt, and
-over 0.3 % at two corners), bias_base_leg_startup (startup_margin 1.11 at ff_hot),
-ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp
-(wake_amplitude 100 % at every corner, READY never rises). detector_clamp_dead, the
-same clamp patch against dead_tank_ready, was missed there because the dead bench
-started the hold node at 1.6 V only, which with the patch never reads low at the first
-decision. The bench now searches for the level where that decision flips and wakes
-the macro just below it, and with the patch READY rises 210.65 ns after release at
-ff_hot (`signoff sim signoff/cinola.toml dead --corner ff_hot` in a patched copy,
-not yet a CI run). The clamp is therefore the only guard against a false READY from
-a stale hold node (doc/notes/controller-arming.rst).
+In the CI run of commit c986d3d five were caught: bias_base_leg (model_frequency
+0.332 % at tt, and over 0.3 % at two corners), bias_base_leg_startup (startup_margin
+1.24 at ff_hot), ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures) and
+detector_clamp (wake_amplitude 100 % at every corner, READY never rises).
+detector_clamp_dead, the same clamp patch against dead_tank_ready with the coil open,
+is listed as missed. The dead bench wakes the macro from a stale hold node just below
+the level where the comparator's first decision flips (1.194 V at ff_hot), so the
+count arms, but the bleed takes the node below DETT after five high decisions, one
+short of READY, and TIMEOUT comes at 990.69 ns. The clamp remains the guard against a
+stale reading on a live tank (doc/notes/controller-arming.rst).
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
@@ -252,11 +251,11 @@ drawn yet and stay schematic.
 | Block | Area | Devices (Magic, merged) | Matching |
 |---|---|---|---|
 | cinola_core | 536 x 414 um, 221,890 um2 | 942, 250 | C1, C2 and CF from one 11.12 um MIM unit, point-symmetric with dummies; the bank from 63 copies of one unit cell; M1 in a deep n-well |
-| cinola_bias | 192 x 203 um, 38,857 um2 | 736, 29 | every mirror finger a 2 um unit, legs interleaved about the diode with dummies; the detector legs in one row of 4 um long fingers, mirrored about its centre |
+| cinola_bias | 192 x 203 um, 38,857 um2 | 723, 29 | every mirror finger a 2 um unit, legs interleaved about the diode with dummies; the detector legs in one row of 2 um long fingers, mirrored about the bleed finger |
 | cinola_det | 171 x 142 um, 24,300 um2 | 117, 57 | the three followers split and cross-placed about one centroid, each in its own p-well; the divider from one 12 um unit inside a ring of dummies |
 
 Areas are the outlines of the built GDS and the device counts the lines of the
-extracted and merged netlists, both from the build of commit b55d17e.
+extracted and merged netlists, both from the build of commit 90746fa.
 
 The tank loop's series resistance and M1's gate resistance are missed by a
 capacitance-only extraction, so the core's script computes them from its own geometry
