@@ -204,16 +204,18 @@ above there. The crossings (doc/crossings.rst, written by `make crossings`) meet
 row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
-In the CI run of commit c986d3d five were caught: bias_base_leg (model_frequency
-0.332 % at tt, and over 0.3 % at two corners), bias_base_leg_startup (startup_margin
-1.24 at ff_hot), ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures) and
-detector_clamp (wake_amplitude 100 % at every corner, READY never rises).
-detector_clamp_dead, the same clamp patch against dead_tank_ready with the coil open,
-is listed as missed. The dead bench wakes the macro from a stale hold node just below
-the level where the comparator's first decision flips (1.194 V at ff_hot), so the
-count arms, but the bleed takes the node below DETT after five high decisions, one
-short of READY, and TIMEOUT comes at 990.69 ns. The clamp remains the guard against a
-stale reading on a live tank (doc/notes/controller-arming.rst).
+In the CI run of commit c986d3d, with the detector legs then drawn as 4 um fingers,
+five were caught: bias_base_leg (model_frequency 0.332 % at tt, and over 0.3 % at two
+corners), bias_base_leg_startup (startup_margin 1.24 at ff_hot), ctrl_debounce and
+ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
+every corner, READY never rises). detector_clamp_dead, the same clamp patch against
+dead_tank_ready with the coil open, was missed there: from a stale hold node just
+below the level where the first decision flips the count armed, but the larger bleed
+took the node below DETT after five high decisions, one short of READY. With the
+2 um legs the bleed is 8.0 uA at ff_hot and READY rises 230.65 ns after release
+(`signoff sim signoff/cinola.toml dead --corner ff_hot` in a patched copy). The clamp
+is therefore the only guard against a false READY from a stale hold node
+(doc/notes/controller-arming.rst).
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
