@@ -39,8 +39,6 @@ btank tank 0 v = v(LR) + {amplitude} * u(time - 20.3e-9) * sin(2 * 3.14159265358
 rtank tank LG 10
 
 * DUT
-* The bias, detector and comparator are instantiated in det's order, so both benches
-* draw the same mismatch samples.
 xbias VDD VSS IREF EN ACODE0 ACODE1 ACODE2 ACODE3 ITAIL IBUF IBLEED_SINK IREP_SINK ITHR cinola_bias
 rtail VDD ITAIL 300
 rbuf VDD IBUF 50

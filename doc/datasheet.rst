@@ -139,11 +139,10 @@ limits file are defined there. The figures come from these netlists:
 
 sign-off labels the whole-circuit runs "schematic" because two blocks stay schematic.
 
-The table below was generated from the CI run of commit c986d3d (``bash .ci/run`` on
-a fresh clone, empty HOME, 33.4 minutes on 8 cores), whose detector legs were 4 um
-fingers (2, 12 and 12) in place of the 2 um fingers (1, 6 and 6) described here. A
-sampled row judged by a statistic gives the mean less three sigma as Min, the mean
-as Typ and the mean plus three sigma as Max.
+The table below was generated from the CI run of commit 22d0d6c (``bash .ci/run`` on
+a fresh clone, empty HOME, 36.3 minutes on 8 cores). A sampled row judged by a
+statistic gives the mean less three sigma as Min, the mean as Typ and the mean plus
+three sigma as Max.
 Its last column names the netlist of each row: extracted (the drawn
 blocks extracted, the rest as listed above), model, RTL (Icarus) or routed (the
 controller after the OpenROAD flow).

@@ -178,7 +178,8 @@ preparation), where the former bench took 203 s at tt. With the patch, nine shor
 runs and two wake-ups, it costs 155 s at ff_hot, 166 s at ss_cold and 206 s at tt.
 
 With the patch the count arms from a stale level just below the flip and READY
-rises 210.65 ns after release at ff_hot, so detector_clamp_dead is caught on
-dead_tank_ready. The controller cannot tell a stale high reading from a live one
+rises 230.65 ns after release at ff_hot (the CI run of commit 22d0d6c, with the
+detector legs of doc/notes/detector-settled-reading.rst), so detector_clamp_dead is
+caught on dead_tank_ready. The controller cannot tell a stale high reading from a live one
 once a first decision has read low, so the clamp is the only guard against a false
 READY from a stale hold node.

@@ -112,9 +112,9 @@ arming changed and the buffer was rebuilt; it was not repeated, and rows that tu
 the comparator or the controller are left empty there.
 
 The detector's rows (detector_error, detector_oxide, the four trip rows,
-detector_headroom and the settled and in-place rows) come instead from `signoff sim
-signoff/cinola.toml det det_settled osc` on commit 90746fa, with the bias mirror's
-detector legs and the detector's gate compensation as they are now. No schematic run
+detector_headroom and the settled and in-place rows) come instead from the CI run of
+commit 22d0d6c (36.3 minutes on 8 cores), with the bias mirror's detector legs and
+the detector's gate compensation as they are now. No schematic run
 was made of that detector, so its schematic column is empty. The detector's
 extreme-corner figure for detector_error is its nominal run at ff_hot, which no row
 judges; the row holds the tt samples.
@@ -204,18 +204,15 @@ above there. The crossings (doc/crossings.rst, written by `make crossings`) meet
 row they carry.
 
 Six planted faults (tests/faults/) are run by the sign-off in copies of the project.
-In the CI run of commit c986d3d, with the detector legs then drawn as 4 um fingers,
-five were caught: bias_base_leg (model_frequency 0.332 % at tt, and over 0.3 % at two
-corners), bias_base_leg_startup (startup_margin 1.24 at ff_hot), ctrl_debounce and
-ctrl_sync (logic_bench 10 and 9 failures) and detector_clamp (wake_amplitude 100 % at
-every corner, READY never rises). detector_clamp_dead, the same clamp patch against
-dead_tank_ready with the coil open, was missed there: from a stale hold node just
-below the level where the first decision flips the count armed, but the larger bleed
-took the node below DETT after five high decisions, one short of READY. With the
-2 um legs the bleed is 8.0 uA at ff_hot and READY rises 230.65 ns after release
-(`signoff sim signoff/cinola.toml dead --corner ff_hot` in a patched copy). The clamp
-is therefore the only guard against a false READY from a stale hold node
-(doc/notes/controller-arming.rst).
+In the CI run of commit 22d0d6c all six were caught: bias_base_leg (model_frequency
+0.331 % at tt, and over 0.3 % at two corners), bias_base_leg_startup (startup_margin
+1.24 at ff_hot), ctrl_debounce and ctrl_sync (logic_bench 10 and 9 failures),
+detector_clamp (wake_amplitude 100 % at every corner, READY never rises) and
+detector_clamp_dead, the same clamp patch against dead_tank_ready with the coil open:
+from a stale hold node just below the level where the comparator's first decision
+flips (1.194 V at ff_hot) the count arms, the node stays above DETT for six decisions
+and READY rises 230.65 ns after release. The clamp is therefore the only guard against
+a false READY from a stale hold node (doc/notes/controller-arming.rst).
 
 The datasheet (doc/datasheet.rst) gives every row's minimum, typical and maximum over
 the three corners, generated from the same run's values by doc/tables/datasheet.tcl,
