@@ -10,5 +10,5 @@ DETECTOR_CODES := $(shell seq -s, 0 15)
 
 .PHONY: detector-codes
 detector-codes: all
-	signoff sim signoff/cinola.toml det_place --corner tt,ss_cold,ff_hot --at acode=$(DETECTOR_CODES) \
+	signoff sim signoff/cinola.toml det_place --corner tt,ss_cold,ff_hot --at place_code=$(DETECTOR_CODES) \
 	  -j $(SIGNOFF_JOBS) --out build/detector_codes

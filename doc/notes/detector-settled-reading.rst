@@ -101,7 +101,8 @@ In the oscillator
 
 The reading in the oscillator, against LG's peak about its mean, was run at every
 code and corner with ``make detector-codes`` (det_place, extracted core, bias mirror
-and detector, commit 90746fa). osc holds the two ends in CI (row detector_in_place).
+and detector, trim found at ACODE 0 and held, as in osc). osc holds the two ends in
+CI (row detector_in_place), and its figures at codes 0 and 15 agree with these.
 
 .. list-table::
    :header-rows: 1
@@ -116,70 +117,70 @@ and detector, commit 90746fa). osc holds the two ends in CI (row detector_in_pla
      - -3.3 %
    * - 1
      - -1.3 %
-     - -1.2 %
-     - -2.1 %
+     - -1.5 %
+     - -2.4 %
    * - 2
-     - -0.4 %
-     - -0.4 %
-     - -2.5 %
-   * - 3
-     - 0.4 %
-     - 0.4 %
+     - -0.7 %
+     - -0.9 %
      - -1.9 %
+   * - 3
+     - -0.1 %
+     - -0.1 %
+     - -1.8 %
    * - 4
-     - 0.6 %
+     - 0.4 %
+     - 0.5 %
+     - -1.6 %
+   * - 5
+     - 0.8 %
      - 1.1 %
      - -1.2 %
-   * - 5
-     - 1.1 %
-     - 1.8 %
-     - -0.8 %
    * - 6
-     - 1.0 %
-     - 2.2 %
+     - 1.4 %
+     - 1.6 %
      - -0.4 %
    * - 7
-     - 1.6 %
-     - 2.5 %
-     - -0.1 %
+     - 1.9 %
+     - 2.0 %
+     - 0.2 %
    * - 8
-     - 2.1 %
-     - 3.2 %
-     - 0.4 %
+     - 2.5 %
+     - 2.7 %
+     - 0.6 %
    * - 9
      - 2.9 %
-     - 3.7 %
-     - 0.8 %
+     - 3.3 %
+     - 0.9 %
    * - 10
-     - 3.1 %
-     - 4.1 %
+     - 3.2 %
+     - 4.0 %
      - 1.2 %
    * - 11
-     - 3.7 %
+     - 3.8 %
      - 4.8 %
-     - 1.9 %
+     - 1.7 %
    * - 12
-     - 4.5 %
-     - 5.4 %
-     - 2.4 %
+     - 4.3 %
+     - 5.2 %
+     - 2.1 %
    * - 13
-     - 4.8 %
-     - 6.2 %
-     - 2.7 %
-   * - 14
-     - 4.8 %
-     - 6.3 %
+     - 4.9 %
+     - 5.3 %
      - 2.6 %
+   * - 14
+     - 5.2 %
+     - 5.3 %
+     - 2.9 %
    * - 15
-     - 5.0 %
-     - 6.3 %
-     - 3.0 %
+     - 5.3 %
+     - 5.6 %
+     - 3.3 %
 
 The top codes read about 3 % higher than the det bench does at the same amplitude
 with a sine. LG's peaks are also sharper than its troughs there, so half its
-peak-to-peak swing is 5.8 % below its peak about the mean at tt and code 15.
-Against half the swing the reading is +11.5 % at tt and +12.7 % at ss_cold at
+peak-to-peak swing is 5.1 % below its peak about the mean at tt and code 15.
+Against half the swing the reading is +10.9 % at tt and +12.1 % at ss_cold at
 code 15, and over 10 % from code 13 at tt and code 11 at ss_cold (swing_pct in
-the same runs; +8.7 % at ff_hot). The detector follows GATE's peak about its
+the same runs; +8.6 % at ff_hot). The detector follows GATE's peak about its
 mean, and the amplitude rows state the tank amplitude as LG's peak about its
 mean, so that is the measure the rows use.

@@ -71,7 +71,7 @@ the enable edge, so the reading needs no settling after a wake-up. DETP - DETN r
 readings from 200 mV to 1.1 V at the three corners. With nominal devices the error is
 at most 2.2 % at tt, 2.8 % at ss_cold and 4.6 % at ff_hot from 200 mV to 1.1 V,
 130 ns after EN (det), and -1.5, -1.4 and +2.3 % at 200 and 300 mV once settled
-(det_settled); in the oscillator it is -3.3 to +6.3 % over every code and corner
+(det_settled); in the oscillator it is -3.3 to +5.6 % over every code and corner
 (doc/notes/detector-settled-reading.rst).
 
 The trim bank is set once at test, at 27 C and 1.8 V, and held. Each unit is a MIM on
