@@ -20,8 +20,16 @@ Typical use:
 - Set FTRIM[5:0] once at test, at 27 C and 1.8 V, to the code that puts the carrier
   nearest 500 MHz, and hold it.
 - Set ACODE[3:0] for the amplitude the sample needs. Code 0 is the lowest power.
+- Hold PD high while VDD ramps; PD is the controller's reset. Its flip-flops have no
+  power-on reset: if READY starts high, for example, the clock stops and the tank
+  may never be enabled.
 - Release PD with CLK running. Read the carrier at OUTP and OUTN once READY is high.
 - Raise PD between scans. The clock may keep running.
+- The macro sinks the IREF current in power-down as well; switch the reference off
+  with PD. powerdown_current is the current from VDD alone: the pd bench keeps 20 uA
+  in IREF from a source of its own, and with the reference off VDD draws the same,
+  1.784 uA at ff_hot against 1.785 uA with it on (``signoff sim signoff/cinola.toml
+  pd --corner ff_hot``, with and without ``--at iref=0``, drawn blocks extracted).
 
 Pins
 ----

@@ -96,8 +96,8 @@ from a review of the open-coil runs with the clamp patch.
      - A +14 % bank leaves up to 1.4 % of error at ff_hot.
      - blocks frequency_spread
      - A 6-bit bank of split units spanning about -16 % to +18 % of the tank
-       capacitance at tt in steps of 0.28 % of the carrier
-       (doc/notes/trim-step.rst). The freq bench fails when the chosen code is
+       capacitance at tt in steps of 0.28 % of the carrier, since rebuilt
+       (G2; doc/notes/trim-step.rst). The freq bench fails when the chosen code is
        0 or 63.
      - freq at every corner, with the chosen code printed
    * - R9
@@ -421,3 +421,9 @@ from a review of the open-coil runs with the clamp patch.
      - blocks detector_error
      - Detector legs in one row of 2 um long fingers; CCOMP; scale 0.66.
      - det_settled (three rows); osc (detector_in_place)
+   * - D2
+     - Documents gave the earlier bank's trim step, and said neither that
+       IREF is sunk in power-down nor that PD must be high at power-on.
+     - misleads users
+     - README and datasheet
+     - freq at tt; pd, iref 0; ramp; logic_reset

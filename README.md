@@ -39,9 +39,9 @@ high.
 ## Operation
 
 In power-down (PD high) one kit cell holds the controller's clock low, every bias
-branch is open, only the VCM divider (about 0.5 uA) holds LR and the buffer's weak
-divider (about 1 uA) its gates, the detector's hold node
-is clamped to VSS and its input gate is held at VTHN. Releasing PD passes a two-flop
+branch but the IREF diode is open, only the VCM divider (about 0.5 uA) holds LR and
+the buffer's weak divider (about 1 uA) its gates, the detector's hold node is clamped
+to VSS and its input gate is held at VTHN. Releasing PD passes a two-flop
 synchroniser. CMPEN rises first and releases the comparator, whose first decision
 falls while the hold node is still clamped. The comparator's latch is preset while
 CMPEN is low, so FLAG drops only on a decision that resolves low. One edge later EN
@@ -77,7 +77,12 @@ at most 2.2 % at tt, 2.8 % at ss_cold and 4.6 % at ff_hot from 200 mV to 1.1 V,
 The trim bank is set once at test, at 27 C and 1.8 V, and held. Each unit is a MIM on
 the LG side, a 5 V NMOS switch and a MIM six times larger on the LR side; the switch
 terminals are biased to the complement of the bit through 50 kohm (LG side) and
-10 kohm (LR side), so they settle within 100 ns of power-on.
+10 kohm (LR side), so they settle within 100 ns of power-on. The freq bench trims to
+the better of two neighbouring codes, so the trimmed carrier sits within half a step
+of 500 MHz: up to 0.19 % at tt, which leaves frequency_centre (0.2 %) 0.007 % at an
+unlucky code, and up to 0.29 % at ss_cold with an 11 nH coil, where the step is
+0.57 % (codes 7 and 8). In the CI run of d4ed017 the tt trim is code 28, 0.08 % above
+500 MHz (doc/notes/trim-step.rst says how the steps are read).
 
 ## Pins
 
@@ -88,7 +93,7 @@ terminals are biased to the complement of the bit through 50 kohm (LG side) and
 | LR | analog | coil return, held at VCM = 3/4 VDD |
 | IREF | analog in | 20 uA reference current sunk into the pin |
 | ACODE[3:0] | digital in | amplitude code, tail of 72 + 6 ACODE diode fingers (about 1.4 mA + 0.12 mA a step) |
-| FTRIM[5:0] | digital in | frequency trim, steps of about 0.28 % of the carrier |
+| FTRIM[5:0] | digital in | frequency trim; one code next to the trimmed code moves the carrier 0.39 % at tt, 0.33 % at ff_hot, 0.44 % at ss_cold (freq, drawn blocks extracted, CI run of d4ed017) |
 | VTHN | analog in | detector bias reference, 0.6 VDD |
 | VTHP | analog in | VTHN plus the threshold in reading terms (100 mV) |
 | CLK | digital in | 50 MHz clock |
