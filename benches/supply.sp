@@ -7,7 +7,7 @@
 .option num_threads=1
 * KLU is about a quarter faster than the default solver on the whole circuit.
 .option klu
-.param code=30 acode=15 en0=0
+.param code=30 acode=0 en0=0
 
 * SUPPLY, COIL, DUT
 VSUP BVDD 0 {vdd}
@@ -19,6 +19,10 @@ XTB BVDD LG LR VDDIO cinola_wake code={code} acode={acode}
 .include benches/trim_ac.ctl
 .control
 * SUPPLY CURRENT AFTER READY
+* The trim search above runs at ACODE 0, as the macro is trimmed at test; the
+* highest code is then set with that trim held.
+alterparam acode = 15
+reset
 save v(xtb.ready) i(vsup)
 tran 25p 800n 0 25p
 meas tran t_ready when v(xtb.ready) = 0.9 rise = 1

@@ -17,8 +17,9 @@ READY. If the tank never oscillates
 
 Typical use:
 
-- Set FTRIM[5:0] once at test, at 27 C and 1.8 V, to the code that puts the carrier
-  nearest 500 MHz, and hold it.
+- Set FTRIM[5:0] once at test, at 27 C, 1.8 V and ACODE 0, to the code that puts the
+  carrier nearest 500 MHz, and hold it. The benches trim so, and the frequency rows
+  are judged at ACODE 0.
 - Set ACODE[3:0] for the amplitude the sample needs. Code 0 is the lowest power.
 - Hold PD high while VDD ramps; PD is the controller's reset. Its flip-flops have no
   power-on reset: if READY starts high, for example, the clock stops and the tank
@@ -159,6 +160,10 @@ controller after the OpenROAD flow).
 
 Notes on the table:
 
+- supply_current: the supply bench of the table's run took its trim at ACODE 15
+  (11.72 mA at tt). It now takes it at ACODE 0, as the macro is trimmed, and holds
+  it at ACODE 15: 11.70 mA at tt, trim code 23 against 24 (``signoff sim
+  signoff/cinola.toml supply --corner tt``, drawn blocks extracted).
 - frequency_noise is an estimate from .noise and the tank formula, because ngspice
   has no periodic noise analysis. It is a stretch row.
 - amplitude_ratio (a stretch row) is missed. The highest code was bounded so that

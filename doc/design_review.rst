@@ -395,7 +395,8 @@ from a review of the open-coil runs with the clamp patch.
        them the osc run at ss_cold at the stress point stops with a time step
        too small on a diode's internal node; that stays open. freq copes with
        codes at which the tank does not start.
-     - osc at the stress point (row pad_diode_forward, -0.125 V at tt);
+     - osc at the stress point (row pad_diode_forward, -0.092 V at tt,
+       -0.242 V at ss_cold, pending);
        tests/meas/freq_bench.test
    * - G3
      - The whole-circuit benches trim with EN low and run about 0.9 % above
